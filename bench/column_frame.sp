@@ -1,0 +1,158 @@
+elvs_column conversion of one input after the offset frame
+* ------------------------------------------------------------------------
+* column_frame.sp   one column, offset frame then one conversion
+* ------------------------------------------------------------------------
+* column.tcl fills the @...@ fields and runs one copy per input.
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@STDCELLS@"
+.include "@ROOT@/spice/elvs_ctrl_cosim.spice"
+.include "@ROOT@/spice/elvs_column.spice"
+
+* ------------------------------------------------------------------------
+* frame timing
+* ------------------------------------------------------------------------
+.param period = 312.5n
+.param first  = 100n
+.param cycle0 = 'first + period'
+.param vin_dc = @VIN@
+.param shift  = @SHIFT@
+.param trim_code = 3
+
+* ------------------------------------------------------------------------
+* supplies
+* ------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* ------------------------------------------------------------------------
+* clock and reset through kit buffers
+* ------------------------------------------------------------------------
+vclk  clk_src 0 pulse(0 {vddd} {first} 1n 1n {period/2-1n} {period})
+xbclk clk clk_src vddd 0 sg13g2_buf_2
+* released between edges, so the next rising edge is cycle 0
+vrst  rst_src 0 pwl(0 0 'first+period/2' 0 'first+period/2+1n' {vddd})
+xbrst rst_n rst_src vddd 0 sg13g2_buf_1
+
+* trim at its design value (code 3: boundary step 0.79 LSB at tt, schematic)
+vtrim0 trim0_src 0 {vddd}
+vtrim1 trim1_src 0 {vddd}
+vtrim2 trim2_src 0 0
+xbt0 trim0 trim0_src vddd 0 sg13g2_buf_1
+xbt1 trim1 trim1_src vddd 0 sg13g2_buf_1
+xbt2 trim2 trim2_src vddd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------
+* pixel source follower: 10 kOhm and 1 pF of column line
+* ------------------------------------------------------------------------
+vpix pix 0 {vin_dc}
+xrpix pix vin 0 rppd w=0.5e-6 l=18.96e-6 b=0 m=1
+cline vin 0 1p
+
+* ------------------------------------------------------------------------
+* shared ramp through 500 Ohm, 0.2 to 1.0 V over cycles 3 to 19
+* ------------------------------------------------------------------------
+vramp ramp_src 0 pwl(
++ 0                        '0.2+shift'
++ 'cycle0+3*period'        '0.2+shift'
++ 'cycle0+19*period'       '1.0+shift'
++ 'cycle0+31*period'       '1.0+shift'
++ 'cycle0+31*period+10n'   '0.2+shift'
++ 'cycle0+35*period'       '0.2+shift'
++ 'cycle0+51*period'       '1.0+shift'
++ 'cycle0+63*period'       '1.0+shift'
++ 'cycle0+63*period+10n'   '0.2+shift')
+xrramp ramp_src ramp 0 rppd w=1e-6 l=1.65e-6 b=0 m=1
+
+* ------------------------------------------------------------------------
+* tap bus, each tap through 1 kOhm
+* ------------------------------------------------------------------------
+vtap0  tap0_src 0 0.125
+xrtap0  tap0_src tap0 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap1  tap1_src 0 0.175
+xrtap1  tap1_src tap1 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap2  tap2_src 0 0.225
+xrtap2  tap2_src tap2 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap3  tap3_src 0 0.275
+xrtap3  tap3_src tap3 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap4  tap4_src 0 0.325
+xrtap4  tap4_src tap4 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap5  tap5_src 0 0.375
+xrtap5  tap5_src tap5 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap6  tap6_src 0 0.425
+xrtap6  tap6_src tap6 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap7  tap7_src 0 0.475
+xrtap7  tap7_src tap7 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap8  tap8_src 0 0.525
+xrtap8  tap8_src tap8 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap9  tap9_src 0 0.575
+xrtap9  tap9_src tap9 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap10 tap10_src 0 0.625
+xrtap10 tap10_src tap10 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap11 tap11_src 0 0.675
+xrtap11 tap11_src tap11 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap12 tap12_src 0 0.725
+xrtap12 tap12_src tap12 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap13 tap13_src 0 0.775
+xrtap13 tap13_src tap13 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap14 tap14_src 0 0.825
+xrtap14 tap14_src tap14 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap15 tap15_src 0 0.875
+xrtap15 tap15_src tap15 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap16 tap16_src 0 0.925
+xrtap16 tap16_src tap16 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap17 tap17_src 0 0.975
+xrtap17 tap17_src tap17 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap18 tap18_src 0 1.025
+xrtap18 tap18_src tap18 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+vtap19 tap19_src 0 1.075
+xrtap19 tap19_src tap19 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
+
+* ------------------------------------------------------------------------
+* the column
+* ------------------------------------------------------------------------
+xcol vin ramp
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
++ clk rst_n trim0 trim1 trim2
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid
++ vdda vddd 0 elvs_column
+
+* ------------------------------------------------------------------------
+* analysis
+* ------------------------------------------------------------------------
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
++ v(valid) i(vdda)
+.tran 1n 'cycle0+64*period+20n'
+
+* offset frame, read in cycle 29
+.meas tran obit0 find v(code0)  at='cycle0+29.5*period'
+.meas tran obit1 find v(code1)  at='cycle0+29.5*period'
+.meas tran obit2 find v(code2)  at='cycle0+29.5*period'
+.meas tran obit3 find v(code3)  at='cycle0+29.5*period'
+.meas tran obit4 find v(code4)  at='cycle0+29.5*period'
+.meas tran obit5 find v(code5)  at='cycle0+29.5*period'
+.meas tran obit6 find v(code6)  at='cycle0+29.5*period'
+.meas tran obit7 find v(code7)  at='cycle0+29.5*period'
+.meas tran obit8 find v(code8)  at='cycle0+29.5*period'
+.meas tran obit9 find v(code9)  at='cycle0+29.5*period'
+.meas tran obit10 find v(code10) at='cycle0+29.5*period'
+.meas tran ovalid find v(valid)  at='cycle0+29.5*period'
+
+* conversion frame, read in cycle 29
+.meas tran bit0 find v(code0)  at='cycle0+61.5*period'
+.meas tran bit1 find v(code1)  at='cycle0+61.5*period'
+.meas tran bit2 find v(code2)  at='cycle0+61.5*period'
+.meas tran bit3 find v(code3)  at='cycle0+61.5*period'
+.meas tran bit4 find v(code4)  at='cycle0+61.5*period'
+.meas tran bit5 find v(code5)  at='cycle0+61.5*period'
+.meas tran bit6 find v(code6)  at='cycle0+61.5*period'
+.meas tran bit7 find v(code7)  at='cycle0+61.5*period'
+.meas tran bit8 find v(code8)  at='cycle0+61.5*period'
+.meas tran bit9 find v(code9)  at='cycle0+61.5*period'
+.meas tran bit10 find v(code10) at='cycle0+61.5*period'
+.meas tran cvalid find v(valid)  at='cycle0+61.5*period'
+
+* vdda charge over the whole conversion frame
+.meas tran qvdda integ i(vdda) from='cycle0+32*period' to='cycle0+64*period'
+.meas tran window param='32*period'
+.end

@@ -1,0 +1,45 @@
+elvs_dac sub-DAC boundary step against trim code
+* ------------------------------------------------------------------------
+* dac_step.sp   boundary step of the split array per trim code
+* ------------------------------------------------------------------------
+.param vdd=1.2
+.param tcode=7
+
+* supplies and window
+vdda  vdda 0 {vdd}
+vcm   vcm  0 0.375
+vrl   vrl  0 0.375
+vrh   vrh  0 0.575
+
+* trim bits from the code
+vt0 trim0 0 {vdd*(tcode-2*floor(tcode/2))}
+vt1 trim1 0 {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+vt2 trim2 0 {vdd*floor(tcode/4)}
+
+* reset, then codes 0, 15, 16, 511 each held 200 ns
+vrst s_xrst 0 pwl 0 {vdd} 190n {vdd} 200n 0
+vb0 b0 0 pwl 0 0 400n 0 401n {vdd} 600n {vdd} 601n 0 800n 0 801n {vdd}
+vb1 b1 0 pwl 0 0 400n 0 401n {vdd} 600n {vdd} 601n 0 800n 0 801n {vdd}
+vb2 b2 0 pwl 0 0 400n 0 401n {vdd} 600n {vdd} 601n 0 800n 0 801n {vdd}
+vb3 b3 0 pwl 0 0 400n 0 401n {vdd} 600n {vdd} 601n 0 800n 0 801n {vdd}
+vb4 b4 0 pwl 0 0 600n 0 601n {vdd}
+vb5 b5 0 pwl 0 0 800n 0 801n {vdd}
+vb6 b6 0 pwl 0 0 800n 0 801n {vdd}
+vb7 b7 0 pwl 0 0 800n 0 801n {vdd}
+vb8 b8 0 pwl 0 0 800n 0 801n {vdd}
+
+xdac x vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 trim0 trim1 trim2 s_xrst vcm vdda 0 elvs_dac
+* sampling switch and Cs as the load of x, s held on vcm
+vtrk  s_trk  0 0
+vhold s_hold 0 {vdd}
+xsmp vcm x xr vcm s_trk s_xrst s_hold vcm vdda 0 elvs_sample
+
+.tran 1n 1000n
+.meas tran x0   find v(x) at=390n
+.meas tran x15  find v(x) at=590n
+.meas tran x16  find v(x) at=790n
+.meas tran x511 find v(x) at=990n
+.meas tran lsb_uv    param='(x511-x0)/511*1e6'
+.meas tran step_lsb  param='(x16-x15)/((x511-x0)/511)'
+.meas tran step_err  param='abs(step_lsb-1)'
+.end

@@ -1,0 +1,129 @@
+# ------------------------------------------------------------------------
+# measure.tcl   column figures from codes and supply charge
+# ------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval measure {
+    namespace export measures code_from_bits endpoint_error shift_change frame_power
+}
+
+# ------------------------------------------------------------------------
+# ngspice log
+# ------------------------------------------------------------------------
+# Every wanted name must appear once as "name = number"; a failed or
+# missing measure is an error, never a zero.
+proc measure::measures {text names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {$name in $names} {
+                if {[dict exists $found $name]} {
+                    error "measure $name printed twice"
+                }
+                if {![string is double -strict $value]} {
+                    error "measure $name is not a number: $value"
+                }
+                dict set found $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "measure $name missing"
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------
+# output word
+# ------------------------------------------------------------------------
+# bits are pin voltages, LSB first. A pin between 10 % and 90 % of the
+# supply is undecided, so the code is refused.
+proc measure::code_from_bits {volts supply} {
+    if {[llength $volts] == 0} {
+        error "no output bits"
+    }
+    set code 0
+    set weight 1
+    foreach volt $volts {
+        if {![string is double -strict $volt]} {
+            error "output bit is not a number: $volt"
+        }
+        if {$volt > 0.9 * $supply} {
+            incr code $weight
+        } elseif {$volt >= 0.1 * $supply} {
+            error "output bit undecided at $volt V"
+        }
+        set weight [expr {$weight * 2}]
+    }
+    return $code
+}
+
+# ------------------------------------------------------------------------
+# static error after endpoint fit
+# ------------------------------------------------------------------------
+# pairs is a list of {input code}. The line runs through the codes of the
+# lowest and the highest input, and the result is the largest distance of
+# any code from it, in codes.
+proc measure::endpoint_error {pairs} {
+    if {[llength $pairs] < 3} {
+        error "endpoint fit needs three inputs or more"
+    }
+    set sorted [lsort -real -index 0 $pairs]
+    lassign [lindex $sorted 0] input_low code_low
+    lassign [lindex $sorted end] input_high code_high
+    if {$input_high == $input_low} {
+        error "endpoint inputs are equal"
+    }
+    set slope [expr {double($code_high - $code_low) / ($input_high - $input_low)}]
+    set worst 0.0
+    foreach pair $sorted {
+        lassign $pair input code
+        set error [expr {abs($code - ($code_low + $slope * ($input - $input_low)))}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------
+# code change under a shifted ramp
+# ------------------------------------------------------------------------
+# base maps an input to its code; shifted is a list of {input code}.
+proc measure::shift_change {base shifted} {
+    if {[llength $shifted] == 0} {
+        error "no shifted codes"
+    }
+    set worst 0
+    foreach pair $shifted {
+        lassign $pair input code
+        if {![dict exists $base $input]} {
+            error "no unshifted code for input $input"
+        }
+        set change [expr {abs($code - [dict get $base $input])}]
+        if {$change > $worst} {
+            set worst $change
+        }
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------
+# supply power over whole frames
+# ------------------------------------------------------------------------
+# charge is the integral of the supply source current over the window,
+# negative while the source delivers power, as ngspice gives it.
+proc measure::frame_power {charge supply seconds} {
+    if {$seconds <= 0} {
+        error "power window must be positive"
+    }
+    if {$supply <= 0} {
+        error "supply must be positive"
+    }
+    return [expr {-$charge * $supply / $seconds}]
+}
+
+package provide measure 1.0
