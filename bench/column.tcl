@@ -18,6 +18,11 @@ set lsb      [expr {0.8 / 2048}]
 set template [file join $root bench column_frame.sp]
 set cases    [file join $root tests cases column_inputs.txt]
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set image    [file join $root build rtl elvs_ctrl.vvp]
+if {![file exists $image]} {
+    puts stderr "column: $image is not built (make rtl)"
+    exit 2
+}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD} {
     if {![info exists env($name)]} {
@@ -69,6 +74,17 @@ foreach case [read_cases $cases] {
     set file [open [file join $folder frame.sp] w]
     puts -nonewline $file $deck
     close $file
+
+    # ngspice lowers the case of sim_args, so each run links the logic image
+    # into its own folder and names it relatively. The cosim wrapper reads
+    # its model line from $ROOT/build/rtl, which points here.
+    file mkdir [file join $folder build rtl]
+    file delete [file join $folder elvs_ctrl.vvp]
+    file link -symbolic [file join $folder elvs_ctrl.vvp] $image
+    set file [open [file join $folder build rtl elvs_ctrl_logic.spice] w]
+    puts $file ".model elvs_ctrl_logic d_cosim simulation=\"ivlng\""
+    puts $file "+ sim_args=\[\"./elvs_ctrl.vvp\"\] delay=100p"
+    close $file
     lappend runs [list $folder $kind $input $shift]
     incr index
 }
@@ -86,7 +102,7 @@ proc start_next {} {
         set run [lindex $pending 0]
         set pending [lrange $pending 1 end]
         set folder [lindex $run 0]
-        set pipe [open "|sh -c {cd '$folder' && exec ngspice -b frame.sp > run.log 2>&1}" r]
+        set pipe [open "|sh -c {cd '$folder' && ROOT='$folder' exec ngspice -b frame.sp > run.log 2>&1}" r]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list finish $pipe $folder]
         incr running

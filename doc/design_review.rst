@@ -1,0 +1,88 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst   plan review findings and their coverage
+.. ------------------------------------------------------------------------
+
+Design review of the plan
+=========================
+
+1 Findings
+----------
+
+The plan was reviewed before any circuit was designed, by readers who had only the requirements
+and the plan. Each finding below came with a failing case. The table gives the fix that went into
+the plan and the test or run that covers it in this project. A run named here as pending is listed
+in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PMOS-input StrongARM resets both outputs low, so a NAND SR latch drives both outputs
+       high in reset and the bit is gone before the edge that samples it. At 0.553 V every SAR
+       bit reads alike (code 1215 or 704 instead of 903).
+     - blocks the function
+     - NOR SR latch that holds the decision through the reset phase
+     - sacmp bench figure ``hold_ok`` for both input signs at every corner; column bench at
+       fast_hot (row static_error)
+   * - R2
+     - Node l had no reset input, so it was released on the window edge and lost the charge
+       from vcm: (tap[k] - vcm)/32 at the input, 4 LSB per bin, failing the ramp-shift row.
+     - misses limits
+     - port s_xrst on elvs_dac, l released with x before the sampling TG opens
+     - row coarse_redundancy (each boundary input converted in windows k and k +- 1 through
+       the shifted ramp)
+   * - R3
+     - End inputs lie 5 mV inside the clamps, so 6 mV of input offset clips an end code and the
+       endpoint fit errs by 6 to 8 LSB.
+     - misses limits
+     - offset frame after reset (s on vref0, k forced to 3, ideal 448), subtracted by the logic
+     - rows static_error_tt and static_error; the column bench requires valid low in the
+       offset frame and prints the offset-frame code; missing_codes on the model (pending)
+   * - R4
+     - A reset released two clocks off the ramp's start puts the ramp 100 mV high at every
+       sampling edge (0.599 V reads 959 instead of 1021).
+     - blocks the function
+     - cycle 0 is the first rising edge after rst_n release, and the ramp generator shares
+       the reset
+     - the RTL testbench's reset sequences, with a reset asserted mid-frame; a column case
+       with reset mid-frame is pending
+   * - R5
+     - During auto-zero a short-channel second stage sits at mid-rail for 937 ns a frame and
+       draws 20 to 40 uA, about 3 uW.
+     - risks the power row
+     - second stage held at its not-tripped level while az is high
+     - sscmp bench figure ``iaz_ua``; row power on the column
+   * - R6
+     - 50 pA on x over 9 us on 2.08 pF is 0.55 LSB at the input, and the input pair's gate
+       tunnelling counts too.
+     - margin
+     - leakage on x and on l of 10 pA or less at fast_hot
+     - sacmp bench figure ``ileak_pa``; droop bench on x at fast_hot
+   * - R7
+     - A 10 um TG has about 6 kOhm near mid-rail at slow_cold 1.08 V, and node l swings from
+       0.14 to 1.03 V with the window.
+     - risks static_error at slow_cold
+     - mux and DAC MSB switches of 20 um, sampling TG of 8 um, trim switches on the x side
+     - mux_ron bench at every corner; the column at slow_cold (row static_error)
+   * - R8
+     - Planted faults on column rows would take about 265 core-minutes in CI.
+     - misses the CI aim
+     - circuit faults aim at block-bench rows; frame time measured on the first working column
+     - frame time and CI wall time recorded in the README with their runs
+   * - R9
+     - The coarse-side and SAR-side budgets exceeded their totals once the divider and the
+       latch offset were counted.
+     - margin
+     - rebudgeted to 9 mV coarse and 12.7 mV SAR side, input pair of 8 um2, replica node xr
+     - row coarse_redundancy at every corner; offset sigma over samples (pending)
+   * - R10
+     - A trim unit of 1.14 x 1.14 um is under the 1.3 um2 minimum MIM area.
+     - blocks the layout
+     - trim unit of 1.14 x 1.16 um, about 2.2 fF, 0.44 LSB a step
+     - DRC of the drawn array (pending until the array is drawn)
