@@ -17,6 +17,9 @@ if {[info exists env(ELVS_WORKERS)]} {
 set lsb      [expr {0.8 / 2048}]
 set template [file join $root bench column_frame.sp]
 set cases    [file join $root tests cases column_inputs.txt]
+if {[info exists env(ELVS_CASES)]} {
+    set cases $env(ELVS_CASES)
+}
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set image    [file join $root build rtl elvs_ctrl.vvp]
 if {![file exists $image]} {

@@ -14,7 +14,7 @@ elvs_column conversion of one input after the offset frame
 * ------------------------------------------------------------------------
 .param period = 312.5n
 .param first  = 100n
-.param cycle0 = 'first + period'
+.param cycle0 = 'first + 2*period'
 .param vin_dc = @VIN@
 .param shift  = @SHIFT@
 .param trim_code = 3
@@ -30,8 +30,9 @@ vddd vddd 0 {vddd}
 * ------------------------------------------------------------------------
 vclk  clk_src 0 pulse(0 {vddd} {first} 1n 1n {period/2-1n} {period})
 xbclk clk clk_src vddd 0 sg13g2_buf_2
-* released between edges, so the next rising edge is cycle 0
-vrst  rst_src 0 pwl(0 0 'first+period/2' 0 'first+period/2+1n' {vddd})
+* held over two rising and one falling edge, so every register sees it, and
+* released in the low phase, so the next rising edge is cycle 0
+vrst  rst_src 0 pwl(0 0 'first+1.75*period' 0 'first+1.75*period+1n' {vddd})
 xbrst rst_n rst_src vddd 0 sg13g2_buf_1
 
 * trim at its design value (code 3: boundary step 0.79 LSB at tt, schematic)
