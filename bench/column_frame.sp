@@ -1,8 +1,9 @@
-elvs_column conversion of one input after the offset frame
+elvs_column offset frame then conversions
 * ------------------------------------------------------------------------
-* column_frame.sp   one column, offset frame then one conversion
+* column_frame.sp   one column run: offset frame, then frames
 * ------------------------------------------------------------------------
-* column.tcl fills the @...@ fields and runs one copy per input.
+* column.tcl fills the @...@ fields: the input and ramp waves, the run time
+* and the measures of each frame.
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@STDCELLS@"
@@ -15,9 +16,6 @@ elvs_column conversion of one input after the offset frame
 .param period = 312.5n
 .param first  = 100n
 .param cycle0 = 'first + 2*period'
-.param vin_dc = @VIN@
-.param shift  = @SHIFT@
-.param trim_code = 3
 
 * ------------------------------------------------------------------------
 * supplies
@@ -46,23 +44,14 @@ xbt2 trim2 trim2_src vddd 0 sg13g2_buf_1
 * ------------------------------------------------------------------------
 * pixel source follower: 10 kOhm and 1 pF of column line
 * ------------------------------------------------------------------------
-vpix pix 0 {vin_dc}
+@PIXEL@
 xrpix pix vin 0 rppd w=0.5e-6 l=18.96e-6 b=0 m=1
 cline vin 0 1p
 
 * ------------------------------------------------------------------------
 * shared ramp through 500 Ohm, 0.2 to 1.0 V over cycles 3 to 19
 * ------------------------------------------------------------------------
-vramp ramp_src 0 pwl(
-+ 0                        '0.2+shift'
-+ 'cycle0+3*period'        '0.2+shift'
-+ 'cycle0+19*period'       '1.0+shift'
-+ 'cycle0+31*period'       '1.0+shift'
-+ 'cycle0+31*period+10n'   '0.2+shift'
-+ 'cycle0+35*period'       '0.2+shift'
-+ 'cycle0+51*period'       '1.0+shift'
-+ 'cycle0+63*period'       '1.0+shift'
-+ 'cycle0+63*period+10n'   '0.2+shift')
+@RAMP@
 xrramp ramp_src ramp 0 rppd w=1e-6 l=1.65e-6 b=0 m=1
 
 * ------------------------------------------------------------------------
@@ -123,37 +112,10 @@ xcol vin ramp
 * ------------------------------------------------------------------------
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 + v(valid) i(vdda)
-.tran 1n 'cycle0+64*period+20n'
+* The operating point of the column with its switches off has floating
+* nodes and often fails, so the run starts from zero (uic) and settles
+* during the two clocks of reset before cycle 0.
+.tran 1n @STOP@ uic
 
-* offset frame, read in cycle 29
-.meas tran obit0 find v(code0)  at='cycle0+29.5*period'
-.meas tran obit1 find v(code1)  at='cycle0+29.5*period'
-.meas tran obit2 find v(code2)  at='cycle0+29.5*period'
-.meas tran obit3 find v(code3)  at='cycle0+29.5*period'
-.meas tran obit4 find v(code4)  at='cycle0+29.5*period'
-.meas tran obit5 find v(code5)  at='cycle0+29.5*period'
-.meas tran obit6 find v(code6)  at='cycle0+29.5*period'
-.meas tran obit7 find v(code7)  at='cycle0+29.5*period'
-.meas tran obit8 find v(code8)  at='cycle0+29.5*period'
-.meas tran obit9 find v(code9)  at='cycle0+29.5*period'
-.meas tran obit10 find v(code10) at='cycle0+29.5*period'
-.meas tran ovalid find v(valid)  at='cycle0+29.5*period'
-
-* conversion frame, read in cycle 29
-.meas tran bit0 find v(code0)  at='cycle0+61.5*period'
-.meas tran bit1 find v(code1)  at='cycle0+61.5*period'
-.meas tran bit2 find v(code2)  at='cycle0+61.5*period'
-.meas tran bit3 find v(code3)  at='cycle0+61.5*period'
-.meas tran bit4 find v(code4)  at='cycle0+61.5*period'
-.meas tran bit5 find v(code5)  at='cycle0+61.5*period'
-.meas tran bit6 find v(code6)  at='cycle0+61.5*period'
-.meas tran bit7 find v(code7)  at='cycle0+61.5*period'
-.meas tran bit8 find v(code8)  at='cycle0+61.5*period'
-.meas tran bit9 find v(code9)  at='cycle0+61.5*period'
-.meas tran bit10 find v(code10) at='cycle0+61.5*period'
-.meas tran cvalid find v(valid)  at='cycle0+61.5*period'
-
-* vdda charge over the whole conversion frame
-.meas tran qvdda integ i(vdda) from='cycle0+32*period' to='cycle0+64*period'
-.meas tran window param='32*period'
+@MEASURES@
 .end

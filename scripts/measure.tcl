@@ -4,7 +4,8 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export measures code_from_bits endpoint_error shift_change frame_power
+    namespace export measures code_from_bits endpoint_error shift_change frame_power \
+        sampled_noise noise_total
 }
 
 # ------------------------------------------------------------------------
@@ -124,6 +125,34 @@ proc measure::frame_power {charge supply seconds} {
         error "supply must be positive"
     }
     return [expr {-$charge * $supply / $seconds}]
+}
+
+# ------------------------------------------------------------------------
+# input-referred noise
+# ------------------------------------------------------------------------
+# Reset noise of x and of its replica xr, both frozen on Ctot = A Cs and
+# seen at the input through A: sqrt(2 k T A / Cs). Result in uV.
+proc measure::sampled_noise {cs_farad gain kelvin} {
+    if {$cs_farad <= 0 || $gain <= 0 || $kelvin <= 0} {
+        error "sampled noise needs positive Cs, gain and temperature"
+    }
+    set boltzmann 1.380649e-23
+    return [expr {sqrt(2.0 * $boltzmann * $kelvin * $gain / $cs_farad) * 1e6}]
+}
+
+# Sampled noise and comparator noise (at its own input, through A) add in
+# power. Result in LSB for an LSB in uV.
+proc measure::noise_total {sampled_uv comparator_uv gain lsb_uv} {
+    foreach value [list $sampled_uv $comparator_uv $gain $lsb_uv] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "noise parts must be non-negative numbers"
+        }
+    }
+    if {$lsb_uv == 0} {
+        error "LSB must be positive"
+    }
+    set comparator [expr {$gain * $comparator_uv}]
+    return [expr {sqrt($sampled_uv ** 2 + $comparator ** 2) / $lsb_uv}]
 }
 
 package provide measure 1.0

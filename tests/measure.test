@@ -106,4 +106,33 @@ test power-window {an empty window fails} -body {
     measure::frame_power -50e-12 1.2 0
 } -returnCodes error -result {power window must be positive}
 
+# ------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------
+# 2 k T A / Cs at 300 K, A = 2, Cs = 2 pF: sqrt(8.28e-9) V = 91.0 uV
+test sampled-known {reset noise of x and xr through A} -body {
+    format %.1f [measure::sampled_noise 2e-12 2.0 300]
+} -result 91.0
+
+test sampled-gain {doubling A raises the noise by sqrt 2} -body {
+    format %.3f [expr {[measure::sampled_noise 2e-12 4.0 300] / [measure::sampled_noise 2e-12 2.0 300]}]
+} -result 1.414
+
+test sampled-bad {a zero capacitance fails} -body {
+    measure::sampled_noise 0 2.0 300
+} -returnCodes error -result {sampled noise needs positive Cs, gain and temperature}
+
+# 300 uV sampled and 200 uV at the comparator through A = 2 give 500 uV
+test total-known {parts add in power, comparator through A} -body {
+    format %.3f [measure::noise_total 300 200 2 100]
+} -result 5.000
+
+test total-order {the gain scales the comparator, not the sampled part} -body {
+    list [format %.3f [measure::noise_total 400 150 2 100]] [format %.3f [measure::noise_total 150 400 2 100]]
+} -result {5.000 8.139}
+
+test total-garbled {a missing part fails} -body {
+    measure::noise_total 300 {} 2 100
+} -returnCodes error -result {noise parts must be non-negative numbers}
+
 cleanupTests

@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------
 # run.tcl   build and run the control testbenches
 # ------------------------------------------------------------------------
-# Usage: tclsh tests/rtl/run.tcl [cosim]
-# With cosim only the d_cosim image and its model line are built.
+# Usage: tclsh tests/rtl/run.tcl [cosim | reset]
+# With cosim only the d_cosim image and its model line are built; with
+# reset only the reset test runs.
 
 set root  [file normalize [file join [file dirname [info script]] .. ..]]
 set build [file join $root build rtl]
@@ -60,6 +61,10 @@ if {[lindex $argv 0] eq "cosim"} { exit 0 }
 set benches {
     elvs_ctrl_tb       failures
     elvs_ctrl_reset_tb reset_unknown_outputs
+}
+
+if {[lindex $argv 0] eq "reset"} {
+    set benches {elvs_ctrl_reset_tb reset_unknown_outputs}
 }
 
 set status 0

@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------
+# pool.tcl   ngspice runs side by side, one folder each
+# ------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval pool {
+    variable pending {}
+    variable running 0
+    variable workers 1
+    variable status {}
+    variable done 0
+    variable deck frame.sp
+}
+
+# Runs "ngspice -b DECK" in each folder, at most workers at once, and
+# returns a dict of folder to "ok" or the failure. env(ROOT) is set to the
+# folder for each run.
+proc pool::run {folders deck workers} {
+    variable pending $folders
+    variable running 0
+    variable status [dict create]
+    variable done 0
+    set ::pool::workers $workers
+    set ::pool::deck $deck
+    if {[llength $folders] == 0} {
+        return $status
+    }
+    start
+    vwait ::pool::done
+    return $status
+}
+
+proc pool::start {} {
+    variable pending
+    variable running
+    variable workers
+    variable deck
+    while {$running < $workers && [llength $pending] > 0} {
+        set folder [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+        set pipe [open "|sh -c {cd '$folder' && ROOT='$folder' exec ngspice -b '$deck' > run.log 2>&1}" r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list pool::finish $pipe $folder]
+        incr running
+    }
+}
+
+proc pool::finish {pipe folder} {
+    variable running
+    variable status
+    variable pending
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        dict set status $folder "ngspice failed: $message"
+    } else {
+        dict set status $folder ok
+    }
+    incr running -1
+    start
+    if {$running == 0 && [llength $pending] == 0} {
+        set ::pool::done 1
+    }
+}
+
+# The first line of an ngspice log that voids its results, or "".
+proc pool::log_error {text} {
+    if {[regexp -line {^.*(Error|error:|Timestep too small|simulation\(s\) aborted).*$} $text line]} {
+        return $line
+    }
+    return ""
+}
+
+package provide pool 1.0
