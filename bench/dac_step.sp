@@ -3,7 +3,7 @@ elvs_dac sub-DAC boundary step against trim code
 * dac_step.sp   boundary step of the split array per trim code
 * ------------------------------------------------------------------------
 .param vdd=1.2
-.param tcode=7
+.param tcode=3
 
 * supplies and window
 vdda  vdda 0 {vdd}

@@ -86,3 +86,31 @@ in ``signoff/pending`` until it exists.
      - blocks the layout
      - trim unit of 1.14 x 1.16 um, about 2.2 fF, 0.44 LSB a step
      - DRC of the drawn array (pending until the array is drawn)
+
+2 Second reading
+----------------
+
+A second reading of the plan against the specification found the case below. It was not
+simulated when it was entered, because the trim procedure and its bench are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A StrongARM offset of 1.2 mV sigma is 2.5 mV (6.5 LSB) at the input. It moves the input at
+       which the SAR crosses a sub-DAC boundary, and the offset frame corrects only the output
+       code. Two trim inputs 2 LSB either side of the nominal boundary can then fall in one
+       16-code segment, where a trim step changes their code difference by about 0.12 LSB
+       instead of 0.32, and noise can make every trim code read alike.
+     - risks the trim row
+     - the offset-frame code stays readable on the code pins (valid low), and the trim
+       procedure must shift both of its inputs by that offset; the model that feeds the trim
+       row must carry each sample's comparator offset
+     - the trim bench with the model and the drawn array (pending); the RTL testbench checks
+       the offset-frame code on the code pins

@@ -387,3 +387,49 @@ C {lab_pin.sym} 2400 -70 0 0 {name=l262 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2500 -100 0 0 {name=C16 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 2500 -130 0 0 {name=l263 lab=l}
 C {lab_pin.sym} 2500 -70 0 0 {name=l264 lab=vss}
+T {an off trim unit is tied to vcm, so its switch sees no drain-source voltage and x does not leak into the floating plate} 1600 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M59 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 120 0 0 {name=l265 lab=vdda}
+C {lab_pin.sym} 1580 150 0 0 {name=l266 lab=trim0}
+C {lab_pin.sym} 1620 180 0 0 {name=l267 lab=trimb0}
+C {lab_pin.sym} 1620 150 0 0 {name=l268 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 220 0 0 {name=l269 lab=trimb0}
+C {lab_pin.sym} 1580 250 0 0 {name=l270 lab=trim0}
+C {lab_pin.sym} 1620 280 0 0 {name=l271 lab=vss}
+C {lab_pin.sym} 1620 250 0 0 {name=l272 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 0 {name=l273 lab=t0}
+C {lab_pin.sym} 1580 400 0 0 {name=l274 lab=trimb0}
+C {lab_pin.sym} 1620 430 0 0 {name=l275 lab=vcm}
+C {lab_pin.sym} 1620 400 0 0 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 150 0 0 {name=M62 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 120 0 0 {name=l277 lab=vdda}
+C {lab_pin.sym} 1780 150 0 0 {name=l278 lab=trim1}
+C {lab_pin.sym} 1820 180 0 0 {name=l279 lab=trimb1}
+C {lab_pin.sym} 1820 150 0 0 {name=l280 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=M63 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 0 {name=l281 lab=trimb1}
+C {lab_pin.sym} 1780 250 0 0 {name=l282 lab=trim1}
+C {lab_pin.sym} 1820 280 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 1820 250 0 0 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l285 lab=t1}
+C {lab_pin.sym} 1780 400 0 0 {name=l286 lab=trimb1}
+C {lab_pin.sym} 1820 430 0 0 {name=l287 lab=vcm}
+C {lab_pin.sym} 1820 400 0 0 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 150 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 120 0 0 {name=l289 lab=vdda}
+C {lab_pin.sym} 1980 150 0 0 {name=l290 lab=trim2}
+C {lab_pin.sym} 2020 180 0 0 {name=l291 lab=trimb2}
+C {lab_pin.sym} 2020 150 0 0 {name=l292 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 250 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 220 0 0 {name=l293 lab=trimb2}
+C {lab_pin.sym} 1980 250 0 0 {name=l294 lab=trim2}
+C {lab_pin.sym} 2020 280 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 2020 250 0 0 {name=l296 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 0 {name=l297 lab=t2}
+C {lab_pin.sym} 1980 400 0 0 {name=l298 lab=trimb2}
+C {lab_pin.sym} 2020 430 0 0 {name=l299 lab=vcm}
+C {lab_pin.sym} 2020 400 0 0 {name=l300 lab=vss}

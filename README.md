@@ -1,0 +1,82 @@
+<!-- ------------------------------------------------------------------------
+README.md   elvsarcolumn column ADC hard macro
+------------------------------------------------------------------------- -->
+
+# elvsarcolumn
+
+elvsarcolumn is an 11-bit column-parallel ADC hard macro for one pixel column of an image
+sensor, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). It converts 0.2 to 1.0 V from a
+10 kOhm source follower at 100 kS/s, with a 3.2 MHz clock, from 1.08 to 1.32 V and from
+-40 to 125 C. A single-slope stage finds one of 16 bins of 50 mV on a shared ramp. The bin
+selects a 200 mV window of a shared tap bus for a 9-bit split-capacitor SAR, and the logic
+recombines both codes as code = clamp(128 k + s - 192 - offset, 0, 2047). The window reaches
+75 mV past each side of its bin, so a coarse decision that is off by one bin gives the same
+code. The first frame after reset measures the converter's own offset, which the logic
+subtracts from every later code.
+
+## 1 Block diagram
+
+    vin --> elvs_sample --x--+-- elvs_dac <-- vrl, vrh <-- elvs_mux <-- tap0 .. tap19
+                             +-> elvs_sacmp (xr) ----------> elvs_ctrl <-- clk, rst_n, trim0 .. 2
+    ramp, vin --> elvs_sscmp ----------------------------------^      --> code0 .. 10, valid
+
+The five leaf cells are xschem schematics in `xschem/`. The column `spice/elvs_column.spice`
+joins them with the conversion control `rtl/elvs_ctrl.sv`, which runs inside ngspice through
+d_cosim and Icarus (`spice/elvs_ctrl_cosim.spice`). Every control line enters an analog cell
+through a kit buffer on vdda, and every comparator output leaves through one on vddd.
+
+## 2 Pins
+
+The macro has the pins below. vdda supplies the analog cells and their control drivers, vddd the
+logic and the comparator output buffers, and vss is common.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | in | pixel column, 0.2 to 1.0 V, from a source follower of 10 kOhm |
+| ramp | in | shared ramp, 0.2 V at cycle 3 rising to 1.0 V at cycle 19 of each frame |
+| tap0 .. tap19 | in | shared tap bus, 0.125 + 0.05 i V |
+| clk | in | 3.2 MHz clock |
+| rst_n | in | active low, held for at least one whole clock period and released in the clock's low phase; the bank's ramp generator shares it |
+| trim0 .. trim2 | in | bridge trim code, 3 by design |
+| code0 .. code10 | out | corrected code, loaded at cycle 29 |
+| valid | out | high for one clock with each code; low in the offset frame after reset, whose raw code the code pins show |
+| vdda, vddd, vss | supply | 1.08 to 1.32 V |
+
+## 3 Results
+
+The table below holds the figures of the transistor column and its blocks. Each figure comes
+from the schematic (no layout is drawn yet) and names the run that made it. Rows that are not
+met, and parts not yet built, are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## 4 Tools
+
+The project needs the tools below. The build installs the Debian packages it uses; the others
+come with the machine image.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: `signoff run signoff/elvsarcolumn.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. |
+| ngspice 45 | every bench, with the kit's PSP models and d_cosim |
+| xschem | netlists of the leaf cells |
+| Icarus Verilog 13 | the control logic, its testbenches and its co-simulation image |
+| Tcl 8.6 with tcllib | the benches' command scripts and the tests |
+| IHP SG13G2 PDK | under `$PDK_ROOT` |
+
+## 5 Commands
+
+Convert the static inputs on the transistor column at typical and print their codes:
+
+    make column
+
+Run the tests (Tcl measurement tests, RTL testbench and reset test):
+
+    make test
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` installs
+what it needs, runs the tests and then the sign-off, as CI does.
+
+## 6 Run time
+
+TIMING_NOTE
