@@ -50,9 +50,16 @@ file mkdir $folder_cap $folder_sa
 spill [file join $folder_cap deck.sp] [string map [list @HEADER@ $env(SIGNOFF_HEADER) \
     @NETLIST@ $env(SIGNOFF_NETLIST) @STDCELLS@ $stdcells] [slurp [file join $root bench noise_ktc.sp]]]
 
+# The StrongARM deck's offset search is left out here: it is 72 transients
+# and bears on no noise figure.
 set lines [split [slurp [file join $root bench sacmp.sp]] \n]
 set body [join [lrange $lines 1 end] \n]
 regsub -line {^\.end\s*$} $body "" body
+set rule {\* -{72}\n}
+if {![regsub "${rule}\\* offset with the latch\n${rule}.*?(?=${rule}\\* noise estimate\n)" $body "" body]} {
+    puts stderr "noise: the StrongARM deck has no offset section to leave out"
+    exit 2
+}
 spill [file join $folder_sa deck.sp] "[lindex $lines 0]\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n$body\n$corner_params\n.end\n"
 
 # ------------------------------------------------------------------------
