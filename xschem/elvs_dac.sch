@@ -358,18 +358,18 @@ C {lab_pin.sym} 1700 -270 0 0 {name=l242 lab=l}
 C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=C14[3:0] model=cap_cmim w=1.14e-6 l=1.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -330 0 0 {name=l243 lab=t2}
 C {lab_pin.sym} 1800 -270 0 0 {name=l244 lab=l}
-T {trim switches on the x side, where the level stays near vcm; 1 um adds under 1 fF when off} 1600 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim switches on the x side, where the level stays near vcm; minimum size, because an on switch tunnels gate current into x} 1600 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M55 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l245 lab=x}
 C {lab_pin.sym} 1580 -100 0 0 {name=l246 lab=trim0}
 C {lab_pin.sym} 1620 -70 0 0 {name=l247 lab=t0}
 C {lab_pin.sym} 1620 -100 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l249 lab=x}
 C {lab_pin.sym} 1780 -100 0 0 {name=l250 lab=trim1}
 C {lab_pin.sym} 1820 -70 0 0 {name=l251 lab=t1}
 C {lab_pin.sym} 1820 -100 0 0 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M57 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l253 lab=x}
 C {lab_pin.sym} 1980 -100 0 0 {name=l254 lab=trim2}
 C {lab_pin.sym} 2020 -70 0 0 {name=l255 lab=t2}

@@ -7,7 +7,7 @@ E {}
 T {elvs_sample.sch   bottom-plate sampling switch and Cs} 0 -760 0 0 0.4 0.4 {}
 T {TG: 8 um each side keeps Ron under 8 kOhm over 0.2 to 1.0 V at slow_cold} 0 -700 0 0 0.2 0.2 {}
 T {Cs: 32 DAC units, so Cs tracks the 31 + 1 unit DAC} 0 -680 0 0 0.2 0.2 {}
-T {x and xr resets: equal 10 um NMOS on one edge, so their injection cancels} 0 -660 0 0 0.2 0.2 {}
+T {x and xr resets: equal 1 um by 0.26 um NMOS on one edge, so their injection cancels; small, because a wide switch leaks x away when x sits off vcm at fast_hot} 0 -660 0 0 0.2 0.2 {}
 T {xr carries the Cs + Cd of x, so the injected charge gives the same step} 0 -640 0 0 0.2 0.2 {}
 T {hold: 10 um NMOS, 0.4 kOhm to vref0 at slow_cold} 0 -620 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -560 0 0 {name=p1 lab=vin}
@@ -53,12 +53,12 @@ C {sg13g2_pr/cap_cmim.sym} 800 -500 0 0 {name=C1[31:0] model=cap_cmim w=6.5e-6 l
 C {lab_pin.sym} 800 -530 0 0 {name=l21 lab=x}
 C {lab_pin.sym} 800 -470 0 0 {name=l22 lab=s}
 T {x and xr resets to vcm} 1000 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -500 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -500 0 0 {name=M6 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 0 {name=l23 lab=x}
 C {lab_pin.sym} 980 -500 0 0 {name=l24 lab=s_xrst}
 C {lab_pin.sym} 1020 -470 0 0 {name=l25 lab=vcm}
 C {lab_pin.sym} 1020 -500 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M7 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M7 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=l27 lab=xr}
 C {lab_pin.sym} 980 -400 0 0 {name=l28 lab=s_xrst}
 C {lab_pin.sym} 1020 -370 0 0 {name=l29 lab=vcm}
