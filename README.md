@@ -48,7 +48,37 @@ The table below holds the figures of the transistor column and its blocks. Each 
 from the schematic (no layout is drawn yet) and names the run that made it. Rows that are not
 met, and parts not yet built, are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The figures come from `.ci/run` on a clean clone of commit 282b97b (its `signoff run
+signoff/elvsarcolumn.toml`, SIGNOFF OPEN), on the schematic with estimated wire loads.
+Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of the simulated
+capacitances, because ngspice devices are silent in transient.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.777 | 0.777 | 0.777 |
+| code change with the ramp 40 mV high or low (LSB) | 1 | 1 | 1 | 1 |
+| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.941 | 0.490 | 3.474 |
+| input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.641 | 0.470 | 0.834 |
+| StrongARM input noise (uV rms) | 400 | 113.3 | 81.2 | 148.7 |
+| auto-zero settling from either rail (mV) | 2 | 0 | 0 | 0 |
+| auto-zero loop phase margin (deg) | 60 min | 91.8 | 96.5 | 91.3 |
+| outputs unknown after reset (RTL, Icarus) | 0 | 0 | | |
+
+The noise stretch row is missed at fast_hot (0.834 LSB). The rows of the real-number model,
+the trim procedure, the logic bench around the model and the OpenROAD flow have no bench yet
+and stand in `signoff/pending`.
+
+The twelve static inputs convert at tt to the codes below (same run). The ideal code is
+(vin - 0.2 V) / 390.625 uV, and the offset frame read 447 against an ideal 448.
+
+| vin (V) | 0.205 | 0.298 | 0.365 | 0.431 | 0.487 | 0.553 | 0.627 | 0.685 | 0.747 | 0.833 | 0.901 | 0.995 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 13 | 251 | 423 | 591 | 734 | 904 | 1093 | 1241 | 1400 | 1620 | 1794 | 2035 |
+| ideal | 12.8 | 250.9 | 422.4 | 591.4 | 734.7 | 903.7 | 1093.1 | 1241.6 | 1400.3 | 1620.5 | 1794.6 | 2035.2 |
+
+Design testbenches that no row uses (sample, mux_ron, dac_step, droop, cosim_smoke) are run
+by hand with `make sim BENCH=NAME CORNER=CORNER`; their figures and the range crossings are in
+`doc/crossings.rst` and in the design notes.
 
 ## 4 Tools
 
@@ -79,4 +109,11 @@ what it needs, runs the tests and then the sign-off, as CI does.
 
 ## 6 Run time
 
-TIMING_NOTE
+One transistor frame took 113 s of one core at tt on the first working column: 226 s for the
+offset frame and one conversion, from `signoff sim signoff/elvsarcolumn.toml column --corner tt`
+with seven runs side by side on 8 cores (schematic). That is slower than the 60 s planned, so
+the column bench converts four inputs a run after one offset frame, which saves 15 of 40
+frames a corner.
+
+`.ci/run` took 1144 s on 8 cores on a clean clone of commit 282b97b with an empty HOME, of
+which `signoff run` spent 1133 s on its spec check.
