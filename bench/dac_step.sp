@@ -1,4 +1,4 @@
-elvs_dac sub-DAC boundary step against trim code
+elvs_dac_array and elvs_dac_switch boundary step against trim code
 * ------------------------------------------------------------------------
 * dac_step.sp   boundary step of the split array per trim code
 * ------------------------------------------------------------------------
@@ -28,7 +28,9 @@ vb6 b6 0 pwl 0 0 800n 0 801n {vdd}
 vb7 b7 0 pwl 0 0 800n 0 801n {vdd}
 vb8 b8 0 pwl 0 0 800n 0 801n {vdd}
 
-xdac x vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 trim0 trim1 trim2 s_xrst vcm vdda 0 elvs_dac
+xdsw x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 trim0 trim1 trim2 s_xrst vcm
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda 0 elvs_dac_switch
+xdar x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 0 elvs_dac_array
 * sampling switch and Cs as the load of x, s held on vcm
 vtrk  s_trk  0 0
 vhold s_hold 0 {vdd}

@@ -55,9 +55,9 @@ xdsel14  sel14  l_sel14  vdda vss sg13g2_buf_1
 xdsel15  sel15  l_sel15  vdda vss sg13g2_buf_1
 
 * trim pins
-xdtrim0  t0  trim0  vdda vss sg13g2_buf_1
-xdtrim1  t1  trim1  vdda vss sg13g2_buf_1
-xdtrim2  t2  trim2  vdda vss sg13g2_buf_1
+xdtrim0  tr0  trim0  vdda vss sg13g2_buf_1
+xdtrim1  tr1  trim1  vdda vss sg13g2_buf_1
+xdtrim2  tr2  trim2  vdda vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------
 * comparator outputs to the logic
@@ -80,7 +80,9 @@ xmux
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + vrl vrh vdda vss elvs_mux
 
-xdac    x vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 t0 t1 t2 xrst tap5 vdda vss elvs_dac
+xdacsw  x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 tr0 tr1 tr2 xrst tap5
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss elvs_dac_switch
+xdacar  x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 vss elvs_dac_array
 
 xsacmp  x xr saclk outp outn vdda vss elvs_sacmp
 .ends elvs_column

@@ -4,26 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {elvs_dac.sch   5-bit/4-bit split array with trimmed bridge} 0 -1400 0 0 0.4 0.4 {}
+T {elvs_dac_switch.sch   bottom-plate, trim and l-reset switches} 0 -1400 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -1300 0 0 {name=p1 lab=x}
-C {iopin.sym} 0 -1280 0 0 {name=p2 lab=vrl}
-C {iopin.sym} 0 -1260 0 0 {name=p3 lab=vrh}
-C {ipin.sym} 0 -1240 0 0 {name=p4 lab=b0}
-C {ipin.sym} 0 -1220 0 0 {name=p5 lab=b1}
-C {ipin.sym} 0 -1200 0 0 {name=p6 lab=b2}
-C {ipin.sym} 0 -1180 0 0 {name=p7 lab=b3}
-C {ipin.sym} 0 -1160 0 0 {name=p8 lab=b4}
-C {ipin.sym} 0 -1140 0 0 {name=p9 lab=b5}
-C {ipin.sym} 0 -1120 0 0 {name=p10 lab=b6}
-C {ipin.sym} 0 -1100 0 0 {name=p11 lab=b7}
-C {ipin.sym} 0 -1080 0 0 {name=p12 lab=b8}
-C {ipin.sym} 0 -1060 0 0 {name=p13 lab=trim0}
-C {ipin.sym} 0 -1040 0 0 {name=p14 lab=trim1}
-C {ipin.sym} 0 -1020 0 0 {name=p15 lab=trim2}
-C {ipin.sym} 0 -1000 0 0 {name=p16 lab=s_xrst}
-C {iopin.sym} 0 -980 0 0 {name=p17 lab=vcm}
-C {iopin.sym} 0 -960 0 0 {name=p18 lab=vdda}
-C {iopin.sym} 0 -940 0 0 {name=p19 lab=vss}
+C {iopin.sym} 0 -1280 0 0 {name=p2 lab=l}
+C {iopin.sym} 0 -1260 0 0 {name=p3 lab=vrl}
+C {iopin.sym} 0 -1240 0 0 {name=p4 lab=vrh}
+C {ipin.sym} 0 -1220 0 0 {name=p5 lab=b0}
+C {ipin.sym} 0 -1200 0 0 {name=p6 lab=b1}
+C {ipin.sym} 0 -1180 0 0 {name=p7 lab=b2}
+C {ipin.sym} 0 -1160 0 0 {name=p8 lab=b3}
+C {ipin.sym} 0 -1140 0 0 {name=p9 lab=b4}
+C {ipin.sym} 0 -1120 0 0 {name=p10 lab=b5}
+C {ipin.sym} 0 -1100 0 0 {name=p11 lab=b6}
+C {ipin.sym} 0 -1080 0 0 {name=p12 lab=b7}
+C {ipin.sym} 0 -1060 0 0 {name=p13 lab=b8}
+C {ipin.sym} 0 -1040 0 0 {name=p14 lab=trim0}
+C {ipin.sym} 0 -1020 0 0 {name=p15 lab=trim1}
+C {ipin.sym} 0 -1000 0 0 {name=p16 lab=trim2}
+C {ipin.sym} 0 -980 0 0 {name=p17 lab=s_xrst}
+C {iopin.sym} 0 -960 0 0 {name=p18 lab=vcm}
+C {iopin.sym} 0 -940 0 0 {name=p19 lab=p0}
+C {iopin.sym} 0 -920 0 0 {name=p20 lab=p1}
+C {iopin.sym} 0 -900 0 0 {name=p21 lab=p2}
+C {iopin.sym} 0 -880 0 0 {name=p22 lab=p3}
+C {iopin.sym} 0 -860 0 0 {name=p23 lab=p4}
+C {iopin.sym} 0 -840 0 0 {name=p24 lab=p5}
+C {iopin.sym} 0 -820 0 0 {name=p25 lab=p6}
+C {iopin.sym} 0 -800 0 0 {name=p26 lab=p7}
+C {iopin.sym} 0 -780 0 0 {name=p27 lab=p8}
+C {iopin.sym} 0 -760 0 0 {name=p28 lab=t0}
+C {iopin.sym} 0 -740 0 0 {name=p29 lab=t1}
+C {iopin.sym} 0 -720 0 0 {name=p30 lab=t2}
+C {iopin.sym} 0 -700 0 0 {name=p31 lab=vdda}
+C {iopin.sym} 0 -680 0 0 {name=p32 lab=vss}
 T {bit 8} 200 -1160 0 0 0.2 0.2 {}
 T {16 Cu: 20 um keeps the MSB switch under 3 kOhm at mid-rail} 200 -1140 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -39,22 +52,22 @@ C {lab_pin.sym} 220 -900 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -800 0 0 {name=M3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 0 {name=l9 lab=vrh}
 C {lab_pin.sym} 380 -800 0 0 {name=l10 lab=b8}
-C {lab_pin.sym} 420 -770 0 0 {name=l11 lab=bp8}
+C {lab_pin.sym} 420 -770 0 0 {name=l11 lab=p8}
 C {lab_pin.sym} 420 -800 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 0 {name=l13 lab=vrh}
 C {lab_pin.sym} 380 -700 0 0 {name=l14 lab=bb8}
-C {lab_pin.sym} 420 -670 0 0 {name=l15 lab=bp8}
+C {lab_pin.sym} 420 -670 0 0 {name=l15 lab=p8}
 C {lab_pin.sym} 420 -700 0 0 {name=l16 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=M5 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 0 {name=l17 lab=vrl}
 C {lab_pin.sym} 380 -600 0 0 {name=l18 lab=bb8}
-C {lab_pin.sym} 420 -570 0 0 {name=l19 lab=bp8}
+C {lab_pin.sym} 420 -570 0 0 {name=l19 lab=p8}
 C {lab_pin.sym} 420 -600 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 0 {name=l21 lab=vrl}
 C {lab_pin.sym} 380 -500 0 0 {name=l22 lab=b8}
-C {lab_pin.sym} 420 -470 0 0 {name=l23 lab=bp8}
+C {lab_pin.sym} 420 -470 0 0 {name=l23 lab=p8}
 C {lab_pin.sym} 420 -500 0 0 {name=l24 lab=vdda}
 T {bit 7} 700 -1160 0 0 0.2 0.2 {}
 T {8 Cu: half the MSB switch, same time constant} 700 -1140 0 0 0.12 0.12 {}
@@ -71,22 +84,22 @@ C {lab_pin.sym} 720 -900 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -800 0 0 {name=M9 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -830 0 0 {name=l33 lab=vrh}
 C {lab_pin.sym} 880 -800 0 0 {name=l34 lab=b7}
-C {lab_pin.sym} 920 -770 0 0 {name=l35 lab=bp7}
+C {lab_pin.sym} 920 -770 0 0 {name=l35 lab=p7}
 C {lab_pin.sym} 920 -800 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=M10 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 0 {name=l37 lab=vrh}
 C {lab_pin.sym} 880 -700 0 0 {name=l38 lab=bb7}
-C {lab_pin.sym} 920 -670 0 0 {name=l39 lab=bp7}
+C {lab_pin.sym} 920 -670 0 0 {name=l39 lab=p7}
 C {lab_pin.sym} 920 -700 0 0 {name=l40 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=M11 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 0 {name=l41 lab=vrl}
 C {lab_pin.sym} 880 -600 0 0 {name=l42 lab=bb7}
-C {lab_pin.sym} 920 -570 0 0 {name=l43 lab=bp7}
+C {lab_pin.sym} 920 -570 0 0 {name=l43 lab=p7}
 C {lab_pin.sym} 920 -600 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=M12 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l45 lab=vrl}
 C {lab_pin.sym} 880 -500 0 0 {name=l46 lab=b7}
-C {lab_pin.sym} 920 -470 0 0 {name=l47 lab=bp7}
+C {lab_pin.sym} 920 -470 0 0 {name=l47 lab=p7}
 C {lab_pin.sym} 920 -500 0 0 {name=l48 lab=vdda}
 T {bit 6} 1200 -1160 0 0 0.2 0.2 {}
 T {4 Cu: scaled with its load} 1200 -1140 0 0 0.12 0.12 {}
@@ -103,22 +116,22 @@ C {lab_pin.sym} 1220 -900 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -800 0 0 {name=M15 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -830 0 0 {name=l57 lab=vrh}
 C {lab_pin.sym} 1380 -800 0 0 {name=l58 lab=b6}
-C {lab_pin.sym} 1420 -770 0 0 {name=l59 lab=bp6}
+C {lab_pin.sym} 1420 -770 0 0 {name=l59 lab=p6}
 C {lab_pin.sym} 1420 -800 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -700 0 0 {name=M16 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -730 0 0 {name=l61 lab=vrh}
 C {lab_pin.sym} 1380 -700 0 0 {name=l62 lab=bb6}
-C {lab_pin.sym} 1420 -670 0 0 {name=l63 lab=bp6}
+C {lab_pin.sym} 1420 -670 0 0 {name=l63 lab=p6}
 C {lab_pin.sym} 1420 -700 0 0 {name=l64 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=M17 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -630 0 0 {name=l65 lab=vrl}
 C {lab_pin.sym} 1380 -600 0 0 {name=l66 lab=bb6}
-C {lab_pin.sym} 1420 -570 0 0 {name=l67 lab=bp6}
+C {lab_pin.sym} 1420 -570 0 0 {name=l67 lab=p6}
 C {lab_pin.sym} 1420 -600 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=M18 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 0 {name=l69 lab=vrl}
 C {lab_pin.sym} 1380 -500 0 0 {name=l70 lab=b6}
-C {lab_pin.sym} 1420 -470 0 0 {name=l71 lab=bp6}
+C {lab_pin.sym} 1420 -470 0 0 {name=l71 lab=p6}
 C {lab_pin.sym} 1420 -500 0 0 {name=l72 lab=vdda}
 T {bit 5} 1700 -1160 0 0 0.2 0.2 {}
 T {2 Cu: scaled with its load} 1700 -1140 0 0 0.12 0.12 {}
@@ -135,22 +148,22 @@ C {lab_pin.sym} 1720 -900 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -800 0 0 {name=M21 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -830 0 0 {name=l81 lab=vrh}
 C {lab_pin.sym} 1880 -800 0 0 {name=l82 lab=b5}
-C {lab_pin.sym} 1920 -770 0 0 {name=l83 lab=bp5}
+C {lab_pin.sym} 1920 -770 0 0 {name=l83 lab=p5}
 C {lab_pin.sym} 1920 -800 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -700 0 0 {name=M22 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -730 0 0 {name=l85 lab=vrh}
 C {lab_pin.sym} 1880 -700 0 0 {name=l86 lab=bb5}
-C {lab_pin.sym} 1920 -670 0 0 {name=l87 lab=bp5}
+C {lab_pin.sym} 1920 -670 0 0 {name=l87 lab=p5}
 C {lab_pin.sym} 1920 -700 0 0 {name=l88 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -600 0 0 {name=M23 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -630 0 0 {name=l89 lab=vrl}
 C {lab_pin.sym} 1880 -600 0 0 {name=l90 lab=bb5}
-C {lab_pin.sym} 1920 -570 0 0 {name=l91 lab=bp5}
+C {lab_pin.sym} 1920 -570 0 0 {name=l91 lab=p5}
 C {lab_pin.sym} 1920 -600 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -500 0 0 {name=M24 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -530 0 0 {name=l93 lab=vrl}
 C {lab_pin.sym} 1880 -500 0 0 {name=l94 lab=b5}
-C {lab_pin.sym} 1920 -470 0 0 {name=l95 lab=bp5}
+C {lab_pin.sym} 1920 -470 0 0 {name=l95 lab=p5}
 C {lab_pin.sym} 1920 -500 0 0 {name=l96 lab=vdda}
 T {bit 4} 2200 -1160 0 0 0.2 0.2 {}
 T {1 Cu: scaled with its load} 2200 -1140 0 0 0.12 0.12 {}
@@ -167,22 +180,22 @@ C {lab_pin.sym} 2220 -900 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -800 0 0 {name=M27 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -830 0 0 {name=l105 lab=vrh}
 C {lab_pin.sym} 2380 -800 0 0 {name=l106 lab=b4}
-C {lab_pin.sym} 2420 -770 0 0 {name=l107 lab=bp4}
+C {lab_pin.sym} 2420 -770 0 0 {name=l107 lab=p4}
 C {lab_pin.sym} 2420 -800 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=M28 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -730 0 0 {name=l109 lab=vrh}
 C {lab_pin.sym} 2380 -700 0 0 {name=l110 lab=bb4}
-C {lab_pin.sym} 2420 -670 0 0 {name=l111 lab=bp4}
+C {lab_pin.sym} 2420 -670 0 0 {name=l111 lab=p4}
 C {lab_pin.sym} 2420 -700 0 0 {name=l112 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=M29 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 0 {name=l113 lab=vrl}
 C {lab_pin.sym} 2380 -600 0 0 {name=l114 lab=bb4}
-C {lab_pin.sym} 2420 -570 0 0 {name=l115 lab=bp4}
+C {lab_pin.sym} 2420 -570 0 0 {name=l115 lab=p4}
 C {lab_pin.sym} 2420 -600 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=M30 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -530 0 0 {name=l117 lab=vrl}
 C {lab_pin.sym} 2380 -500 0 0 {name=l118 lab=b4}
-C {lab_pin.sym} 2420 -470 0 0 {name=l119 lab=bp4}
+C {lab_pin.sym} 2420 -470 0 0 {name=l119 lab=p4}
 C {lab_pin.sym} 2420 -500 0 0 {name=l120 lab=vdda}
 T {bit 3} 2700 -1160 0 0 0.2 0.2 {}
 T {8 Cu on l: l settles behind the bridge, so sized as bit 7 of half weight} 2700 -1140 0 0 0.12 0.12 {}
@@ -199,22 +212,22 @@ C {lab_pin.sym} 2720 -900 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -800 0 0 {name=M33 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -830 0 0 {name=l129 lab=vrh}
 C {lab_pin.sym} 2880 -800 0 0 {name=l130 lab=b3}
-C {lab_pin.sym} 2920 -770 0 0 {name=l131 lab=bp3}
+C {lab_pin.sym} 2920 -770 0 0 {name=l131 lab=p3}
 C {lab_pin.sym} 2920 -800 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -700 0 0 {name=M34 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -730 0 0 {name=l133 lab=vrh}
 C {lab_pin.sym} 2880 -700 0 0 {name=l134 lab=bb3}
-C {lab_pin.sym} 2920 -670 0 0 {name=l135 lab=bp3}
+C {lab_pin.sym} 2920 -670 0 0 {name=l135 lab=p3}
 C {lab_pin.sym} 2920 -700 0 0 {name=l136 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -600 0 0 {name=M35 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -630 0 0 {name=l137 lab=vrl}
 C {lab_pin.sym} 2880 -600 0 0 {name=l138 lab=bb3}
-C {lab_pin.sym} 2920 -570 0 0 {name=l139 lab=bp3}
+C {lab_pin.sym} 2920 -570 0 0 {name=l139 lab=p3}
 C {lab_pin.sym} 2920 -600 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -500 0 0 {name=M36 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -530 0 0 {name=l141 lab=vrl}
 C {lab_pin.sym} 2880 -500 0 0 {name=l142 lab=b3}
-C {lab_pin.sym} 2920 -470 0 0 {name=l143 lab=bp3}
+C {lab_pin.sym} 2920 -470 0 0 {name=l143 lab=p3}
 C {lab_pin.sym} 2920 -500 0 0 {name=l144 lab=vdda}
 T {bit 2} 3200 -1160 0 0 0.2 0.2 {}
 T {4 Cu on l: scaled with its load} 3200 -1140 0 0 0.12 0.12 {}
@@ -231,22 +244,22 @@ C {lab_pin.sym} 3220 -900 0 0 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -800 0 0 {name=M39 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -830 0 0 {name=l153 lab=vrh}
 C {lab_pin.sym} 3380 -800 0 0 {name=l154 lab=b2}
-C {lab_pin.sym} 3420 -770 0 0 {name=l155 lab=bp2}
+C {lab_pin.sym} 3420 -770 0 0 {name=l155 lab=p2}
 C {lab_pin.sym} 3420 -800 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -700 0 0 {name=M40 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -730 0 0 {name=l157 lab=vrh}
 C {lab_pin.sym} 3380 -700 0 0 {name=l158 lab=bb2}
-C {lab_pin.sym} 3420 -670 0 0 {name=l159 lab=bp2}
+C {lab_pin.sym} 3420 -670 0 0 {name=l159 lab=p2}
 C {lab_pin.sym} 3420 -700 0 0 {name=l160 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -600 0 0 {name=M41 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -630 0 0 {name=l161 lab=vrl}
 C {lab_pin.sym} 3380 -600 0 0 {name=l162 lab=bb2}
-C {lab_pin.sym} 3420 -570 0 0 {name=l163 lab=bp2}
+C {lab_pin.sym} 3420 -570 0 0 {name=l163 lab=p2}
 C {lab_pin.sym} 3420 -600 0 0 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -500 0 0 {name=M42 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -530 0 0 {name=l165 lab=vrl}
 C {lab_pin.sym} 3380 -500 0 0 {name=l166 lab=b2}
-C {lab_pin.sym} 3420 -470 0 0 {name=l167 lab=bp2}
+C {lab_pin.sym} 3420 -470 0 0 {name=l167 lab=p2}
 C {lab_pin.sym} 3420 -500 0 0 {name=l168 lab=vdda}
 T {bit 1} 3700 -1160 0 0 0.2 0.2 {}
 T {2 Cu on l: scaled with its load} 3700 -1140 0 0 0.12 0.12 {}
@@ -263,22 +276,22 @@ C {lab_pin.sym} 3720 -900 0 0 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -800 0 0 {name=M45 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -830 0 0 {name=l177 lab=vrh}
 C {lab_pin.sym} 3880 -800 0 0 {name=l178 lab=b1}
-C {lab_pin.sym} 3920 -770 0 0 {name=l179 lab=bp1}
+C {lab_pin.sym} 3920 -770 0 0 {name=l179 lab=p1}
 C {lab_pin.sym} 3920 -800 0 0 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -700 0 0 {name=M46 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -730 0 0 {name=l181 lab=vrh}
 C {lab_pin.sym} 3880 -700 0 0 {name=l182 lab=bb1}
-C {lab_pin.sym} 3920 -670 0 0 {name=l183 lab=bp1}
+C {lab_pin.sym} 3920 -670 0 0 {name=l183 lab=p1}
 C {lab_pin.sym} 3920 -700 0 0 {name=l184 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -600 0 0 {name=M47 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -630 0 0 {name=l185 lab=vrl}
 C {lab_pin.sym} 3880 -600 0 0 {name=l186 lab=bb1}
-C {lab_pin.sym} 3920 -570 0 0 {name=l187 lab=bp1}
+C {lab_pin.sym} 3920 -570 0 0 {name=l187 lab=p1}
 C {lab_pin.sym} 3920 -600 0 0 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=M48 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -530 0 0 {name=l189 lab=vrl}
 C {lab_pin.sym} 3880 -500 0 0 {name=l190 lab=b1}
-C {lab_pin.sym} 3920 -470 0 0 {name=l191 lab=bp1}
+C {lab_pin.sym} 3920 -470 0 0 {name=l191 lab=p1}
 C {lab_pin.sym} 3920 -500 0 0 {name=l192 lab=vdda}
 T {bit 0} 4200 -1160 0 0 0.2 0.2 {}
 T {1 Cu on l: minimum useful TG} 4200 -1140 0 0 0.12 0.12 {}
@@ -295,69 +308,23 @@ C {lab_pin.sym} 4220 -900 0 0 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -800 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -830 0 0 {name=l201 lab=vrh}
 C {lab_pin.sym} 4380 -800 0 0 {name=l202 lab=b0}
-C {lab_pin.sym} 4420 -770 0 0 {name=l203 lab=bp0}
+C {lab_pin.sym} 4420 -770 0 0 {name=l203 lab=p0}
 C {lab_pin.sym} 4420 -800 0 0 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -700 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -730 0 0 {name=l205 lab=vrh}
 C {lab_pin.sym} 4380 -700 0 0 {name=l206 lab=bb0}
-C {lab_pin.sym} 4420 -670 0 0 {name=l207 lab=bp0}
+C {lab_pin.sym} 4420 -670 0 0 {name=l207 lab=p0}
 C {lab_pin.sym} 4420 -700 0 0 {name=l208 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -600 0 0 {name=M53 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -630 0 0 {name=l209 lab=vrl}
 C {lab_pin.sym} 4380 -600 0 0 {name=l210 lab=bb0}
-C {lab_pin.sym} 4420 -570 0 0 {name=l211 lab=bp0}
+C {lab_pin.sym} 4420 -570 0 0 {name=l211 lab=p0}
 C {lab_pin.sym} 4420 -600 0 0 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -500 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -530 0 0 {name=l213 lab=vrl}
 C {lab_pin.sym} 4380 -500 0 0 {name=l214 lab=b0}
-C {lab_pin.sym} 4420 -470 0 0 {name=l215 lab=bp0}
+C {lab_pin.sym} 4420 -470 0 0 {name=l215 lab=p0}
 C {lab_pin.sym} 4420 -500 0 0 {name=l216 lab=vdda}
-T {MSB array on x, LSB array on l, unit Cu 6.5 x 6.5 um (about 64 fF, 0.14 LSB sigma of DNL at the major carry)} 200 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C1[15:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -330 0 0 {name=l217 lab=x}
-C {lab_pin.sym} 200 -270 0 0 {name=l218 lab=bp8}
-C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=C2[7:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -330 0 0 {name=l219 lab=x}
-C {lab_pin.sym} 300 -270 0 0 {name=l220 lab=bp7}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C3[3:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -330 0 0 {name=l221 lab=x}
-C {lab_pin.sym} 400 -270 0 0 {name=l222 lab=bp6}
-C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=C4[1:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -330 0 0 {name=l223 lab=x}
-C {lab_pin.sym} 500 -270 0 0 {name=l224 lab=bp5}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C5 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=l225 lab=x}
-C {lab_pin.sym} 600 -270 0 0 {name=l226 lab=bp4}
-C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=C6[7:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -330 0 0 {name=l227 lab=l}
-C {lab_pin.sym} 700 -270 0 0 {name=l228 lab=bp3}
-C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=C7[3:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -330 0 0 {name=l229 lab=l}
-C {lab_pin.sym} 800 -270 0 0 {name=l230 lab=bp2}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C8[1:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 0 {name=l231 lab=l}
-C {lab_pin.sym} 900 -270 0 0 {name=l232 lab=bp1}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=C9 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -330 0 0 {name=l233 lab=l}
-C {lab_pin.sym} 1000 -270 0 0 {name=l234 lab=bp0}
-T {termination} 1100 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=C10 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -330 0 0 {name=l235 lab=l}
-C {lab_pin.sym} 1100 -270 0 0 {name=l236 lab=vrl}
-T {bridge: one Cu, the trim makes up the rest of (16 Cu + C(l)) / 15 near code 3} 1400 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=C11 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -330 0 0 {name=l237 lab=x}
-C {lab_pin.sym} 1400 -270 0 0 {name=l238 lab=l}
-T {trim units of 1.14 x 1.16 um, about 2.2 fF, 0.44 LSB each (1.14 x 1.14 is under the MIM area rule)} 1600 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=C12 model=cap_cmim w=1.14e-6 l=1.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -330 0 0 {name=l239 lab=t0}
-C {lab_pin.sym} 1600 -270 0 0 {name=l240 lab=l}
-C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=C13[1:0] model=cap_cmim w=1.14e-6 l=1.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 -330 0 0 {name=l241 lab=t1}
-C {lab_pin.sym} 1700 -270 0 0 {name=l242 lab=l}
-C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=C14[3:0] model=cap_cmim w=1.14e-6 l=1.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -330 0 0 {name=l243 lab=t2}
-C {lab_pin.sym} 1800 -270 0 0 {name=l244 lab=l}
 T {trim switches on the x side, where the level stays near vcm; minimum size, because an on switch tunnels gate current into x} 1600 -180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M55 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l245 lab=x}
@@ -374,19 +341,12 @@ C {lab_pin.sym} 2020 -130 0 0 {name=l253 lab=x}
 C {lab_pin.sym} 1980 -100 0 0 {name=l254 lab=trim2}
 C {lab_pin.sym} 2020 -70 0 0 {name=l255 lab=t2}
 C {lab_pin.sym} 2020 -100 0 0 {name=l256 lab=vss}
-T {l reset, released with x; off over the 0.14 to 1.03 V swing of l} 2200 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -100 0 0 {name=M58 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {l reset, released with x. Four minimum devices in series: a longer channel leaks more here (halo implant), and the stack keeps the leak from l under 10 pA in window 0 at fast_hot} 2200 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -100 0 0 {name=M58 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 0 {name=l257 lab=l}
 C {lab_pin.sym} 2180 -100 0 0 {name=l258 lab=s_xrst}
-C {lab_pin.sym} 2220 -70 0 0 {name=l259 lab=vcm}
+C {lab_pin.sym} 2220 -70 0 0 {name=l259 lab=lrst1}
 C {lab_pin.sym} 2220 -100 0 0 {name=l260 lab=vss}
-T {wire loads} 2400 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -100 0 0 {name=C15 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2400 -130 0 0 {name=l261 lab=x}
-C {lab_pin.sym} 2400 -70 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 -100 0 0 {name=C16 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2500 -130 0 0 {name=l263 lab=l}
-C {lab_pin.sym} 2500 -70 0 0 {name=l264 lab=vss}
 T {an off trim unit is tied to vcm, so its switch sees no drain-source voltage and x does not leak into the floating plate} 1600 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M59 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 0 {name=l265 lab=vdda}
@@ -433,3 +393,18 @@ C {lab_pin.sym} 2020 370 0 0 {name=l297 lab=t2}
 C {lab_pin.sym} 1980 400 0 0 {name=l298 lab=trimb2}
 C {lab_pin.sym} 2020 430 0 0 {name=l299 lab=vcm}
 C {lab_pin.sym} 2020 400 0 0 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=M68 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 0 {name=l301 lab=lrst1}
+C {lab_pin.sym} 2380 -100 0 0 {name=l302 lab=s_xrst}
+C {lab_pin.sym} 2420 -70 0 0 {name=l303 lab=lrst2}
+C {lab_pin.sym} 2420 -100 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=M69 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -130 0 0 {name=l305 lab=lrst2}
+C {lab_pin.sym} 2580 -100 0 0 {name=l306 lab=s_xrst}
+C {lab_pin.sym} 2620 -70 0 0 {name=l307 lab=lrst3}
+C {lab_pin.sym} 2620 -100 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -100 0 0 {name=M70 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -130 0 0 {name=l309 lab=lrst3}
+C {lab_pin.sym} 2780 -100 0 0 {name=l310 lab=s_xrst}
+C {lab_pin.sym} 2820 -70 0 0 {name=l311 lab=vcm}
+C {lab_pin.sym} 2820 -100 0 0 {name=l312 lab=vss}
