@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------
 # Makefile   netlists, logic build, testbenches and sign-off
 # ------------------------------------------------------------------------
-CELLS    := elvs_sample elvs_sscmp elvs_mux elvs_dac elvs_sacmp
+CELLS    := elvs_sample elvs_sscmp elvs_mux elvs_dac_array elvs_dac_switch elvs_sacmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/elvsarcolumn.toml
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
@@ -9,9 +9,9 @@ XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 # xschem wants a user folder; a private one keeps the build independent of HOME
 XHOME    := $(CURDIR)/build/home
 
-.PHONY: all netlists rtl column test test-tcl test-rtl signoff sim clean
+.PHONY: all netlists rtl layout column test test-tcl test-rtl signoff sim clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ------------------------------------------------------------------------
 # schematics
@@ -24,6 +24,17 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && HOME=$(XHOME) $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
 	@test -s $@
 	@! grep -nE '\bnet[0-9]+\b' $@ || (echo "$@: unlabelled pin" && rm -f $@ && false)
+
+# ------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------
+layout: build/layout/elvs_dac_array.gds
+
+build/layout/elvs_dac_array.gds: layout/elvs_dac_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/elvs_dac_array.tcl < /dev/null
+	@test -s $@
 
 # ------------------------------------------------------------------------
 # logic
@@ -62,3 +73,32 @@ sim: all
 
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------
+# sweeps outside CI, recorded in doc/crossings.rst and doc/mismatch.rst
+# ------------------------------------------------------------------------
+SWEEPS        := build/sweeps
+CROSS_BENCHES := sample mux_ron dac_step window droop sscmp sacmp
+
+.PHONY: crossings mismatch mismatch-blocks mismatch-array mismatch-column
+
+# passives against transistors: ss MOS with bcs R and C, ff MOS with wcs
+crossings: all
+	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) -j 4 \
+	    --corner ss_passives_bcs,ff_passives_wcs --out $(SWEEPS)/crossings
+
+mismatch: mismatch-blocks mismatch-array mismatch-column
+
+# coarse trip error and StrongARM offset over 30 fixed-seed samples
+mismatch-blocks: all
+	signoff sim $(CONFIG) sscmp -j 4 --corner tt --samples 30 --out $(SWEEPS)/sscmp
+	signoff sim $(CONFIG) sacmp_offset -j 4 --corner tt,fast_hot --samples 30 --out $(SWEEPS)/sacmp_offset
+
+# sub-DAC boundary step against trim code, extracted array, 10 samples
+mismatch-array: all layout
+	signoff sim signoff/elvs_dac_array.toml array -j 4 --corner tt,slow_cold,fast_hot \
+	    --samples 10 --out $(SWEEPS)/array
+
+# whole column at tt, three fixed seeds
+mismatch-column: all layout
+	signoff sim $(CONFIG) column -j 2 --corner tt --samples 3 --out $(SWEEPS)/column

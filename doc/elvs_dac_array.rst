@@ -1,0 +1,212 @@
+.. ------------------------------------------------------------------------
+.. elvs_dac_array.rst   drawn split-capacitor array
+.. ------------------------------------------------------------------------
+
+elvs_dac_array
+==============
+
+1 Design
+--------
+
+elvs_dac_array is the drawn core of the split-capacitor DAC: 31 MSB units on node x, 16 LSB
+units on node l (eight, four, two and one on p3 .. p0 and the termination on vrl), the bridge
+from l to x and seven trim units from l to t0 .. t2. Every unit is a cap_cmim from the kit's
+Magic generator, and the script `layout/elvs_dac_array.tcl` places them on a 10 um grid with
+straight wires only. `make layout` writes `build/layout/elvs_dac_array.gds`.
+
+The grid has 10 columns and 8 rows of sites. The active units fill rows 1 to 6 and columns 1 to
+8, and a ring of dummy units on vss fills the outer sites, so that every active unit has the
+same neighbours. The units on l form one block of 4 x 4 sites at the centre, and the MSB units
+fill the 32 sites around it. Each bit is placed in pairs that are point-symmetric about the
+centre of the active grid, so a linear gradient in either direction cancels in every bit. The
+bridge and the single p4 unit form one more such pair. A unit in the rows next to the ring
+(rows 1 and 6) couples about 0.18 fF more from its bottom plate to x than an inner one, so
+every MSB bit keeps about half of its units in those rows, and the coupling of each bit to x
+stays within 0.04 LSB of its share. The sites are assigned as below (row 6 at the top, d a
+dummy, B the bridge, T the trim units).
+
+.. code-block:: text
+
+    row 7   d   d   d   d   d   d   d   d   d   d
+    row 6   d   p8  p7  p8  p7  p4  p8  p6  p8  d
+    row 5   d   p8  p7  p3  p3  p3  p3  p5  p8  d
+    row 4   d   p8  p7  p2  p1  vrl p2  p6  p8  d
+    row 3   d   p8  p6  p2  p0  p1  p2  p7  p8  d
+    row 2   d   p8  p5  p3  p3  p3  p3  p7  p8  d
+    row 1   d   p8  p6  p8  B   p7  p8  p7  p8  d
+    row 0   d   d   d   d   T   d   d   d   d   d
+
+The units and their orientation are given in the table below. A MIM's top plate is the first
+terminal in the schematic and in LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 38
+
+   * - Unit
+     - Size
+     - Top, bottom
+     - Reason
+   * - Cu, MSB and LSB
+     - 6.5 x 6.5 um
+     - x or l, p0 .. p8 or vrl
+     - about 64 fF; 1 % / sqrt(area) of MIM mismatch gives 0.14 LSB sigma at the major carry
+   * - bridge
+     - 6.5 x 6.33 um
+     - l, x
+     - sized from the extraction (section 4); its bottom plate and the vss shield under it
+       load x, where they only scale the attenuation
+   * - trim unit
+     - 1.14 x 1.16 um
+     - l, t0 .. t2
+     - the kit's smallest MIM (1.14 um wide, 1.3 um2), painted by the script because the
+       generator draws nothing under 2 x 2 um; the driven trim net takes the bottom plate
+
+2 Wiring
+--------
+
+Top plates run on TopMetal1. Each unit's top plate is contacted by one pad of 2 x 2 um at its
+centre, and a strap of 2 um runs through the centres of a row's units that share a top net.
+This leaves the channels between units free for a vss guard on TopMetal1, which surrounds the
+block on l and is open only where the strap of l leaves for the bridge. The two x regions of
+the middle rows join rows 1 and 6 through two TopMetal2 trunks over columns 1 and 8, which also
+carry x to the pin at the bottom edge.
+
+Node l is drawn on TopMetal1 only. One strap runs from the block down over the bridge to a bar
+over the trim units, whose straps enter each trim column from above, so that a strap of l
+crosses a trim bottom plate only at its own units. The bridge's bottom plate (x) comes up to
+the row 1 straps of x through tabs and TopVia1 in the channels beside it.
+
+Bottom plates leave on Metal4 tracks under each column, one track per net, and join ten Metal3
+buses (p0 .. p8, vrl) under the dummy row at the bottom edge, where elvs_dac_switch connects.
+Under the bridge and the trim units a Metal4 plate on vss shields their bottom plates (x and
+t0 .. t2) from the buses, and the tracks of that column pass beneath it on Metal2. The trim
+bottom plates run down to the bottom edge on Metal5. The dummies' bottom plates form one
+Metal5 ring, tied to the TopMetal1 ring of their straps.
+
+3 Area and checks
+-----------------
+
+The figures below come from `signoff run signoff/elvs_dac_array.toml --only drc,lvs,pex` on
+the layout that `make layout` draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Result
+   * - width x height
+     - 100.0 x 80.0 um (10 x 8 sites of 10 um)
+   * - area (elvs_dac_array.area_um2)
+     - 8000 um2
+   * - DRC, the kit's KLayout decks
+     - no violation (density and antenna rules not run)
+   * - LVS, Magic and netgen
+     - 55 devices and 16 ports match; the 31 dummies are dropped as shorted devices
+   * - extracted wiring capacitance (elvs_dac_array.wiring_fF)
+     - 432 fF, of which 53 fF on x and 26 fF on l
+
+The couplings that move the boundary step are listed below, from
+`signoff extract signoff/elvs_dac_array.toml elvs_dac_array` (extracted, capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Coupling
+     - fF
+     - Effect
+   * - l to x
+     - 0.76
+     - adds to the bridge
+   * - l to vss and substrate
+     - 17.1
+     - lowers the LSB side; trimmed out
+   * - l to p0 .. p3 and vrl
+     - 6.7
+     - adds to each LSB bit's own weight
+   * - l to t0, t1, t2
+     - 0.35, 0.39, 0.62
+     - adds to each trim net's weight
+   * - p3 to x
+     - 0.19
+     - the largest LSB coupling to x, which weighs 16 times more than on l
+   * - p4, p5, p6, p7, p8 to x
+     - 0.39, 0.55, 1.37, 2.96, 5.86
+     - adds to each MSB bit's weight, within 0.17 fF of its share of the units
+
+Magic gives each MIM's top plate about 0.6 fF to the substrate, although its own bottom plate
+covers it. Of the 17.1 fF from l to ground, about 10 fF is this term. If it is not real, the
+boundary step at the chosen trim code falls by an estimated 0.14 LSB, and the best code stays 3.
+
+4 Bridge and trim
+-----------------
+
+The bridge needs no unit match, so its height was set from the extracted array until the
+boundary step (code 15 to 16, in LSB of the endpoint line through codes 0 and 511) came to
+1 LSB at trim code 3 at tt. The array bench loads the extracted array with elvs_dac_switch and
+elvs_sample as schematics, as the column does, and steps the DAC through codes 0, 15, 16 and
+511 at each trim code. The table gives the step against the trim code at each corner from
+`signoff sim signoff/elvs_dac_array.toml array --corner CORNER --samples 0` (extracted array,
+no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14 14 14
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 2.521
+     - 1.985
+     - 1.514
+     - 0.980
+     - 0.546
+     - 0.015
+     - -0.452
+     - -0.983
+   * - slow_cold
+     - 2.512
+     - 1.984
+     - 1.516
+     - 0.990
+     - 0.556
+     - 0.033
+     - -0.432
+     - -0.954
+   * - fast_hot
+     - 2.536
+     - 1.990
+     - 1.516
+     - 0.972
+     - 0.539
+     - -0.003
+     - -0.474
+     - -1.013
+
+One trim code moves the step by 0.43 to 0.54 LSB, and the eight codes span 3.5 LSB. Over the
+10 mismatch samples of the specification's trim row at tt, the best code is 3 in every sample
+and its step is within 0.075 LSB of 1 LSB (`signoff sim signoff/elvs_dac_array.toml array
+--corner tt`, extracted array, 0.0035 to 0.0753 LSB, sigma 0.022 LSB). The kit models MIM
+mismatch as 1 % / sqrt(area in um2), so one unit of 42 um2 has 0.15 % and the boundary step
+0.025 LSB sigma.
+
+The bridge height was set on the first placement. The placement was then changed to balance
+each MSB bit's coupling to x (section 2), which lowered the step at code 3 by 0.02 LSB at tt,
+and the bridge was left as it was.
+
+5 Not covered
+-------------
+
+elvs_dac_switch and elvs_sample are not drawn, so the array bench simulates them as
+schematics, and sign-off reports the trim row as met on the schematic only. The planted layout
+fault (one p4 unit placed as a p5 unit) is caught by LVS. Density and antenna rules were not
+run, and no resistance was extracted.
