@@ -4,9 +4,14 @@ elvs column hold droop of x and xr
 * ------------------------------------------------------------------------
 .param lsb  = '0.8/2048'
 .param ctot = 4.2p
+* l: 16 units, the bridge and the trim units
+.param cl   = 1.1p
 
 vdda vdda 0 {vdd}
-vpix vin 0 0.375
+* pixel source: 10 kOhm and 1 pF of column line
+vpix  pix 0 0.375
+xrpix pix vin 0 rppd w=0.5e-6 l=18.96e-6 b=0 m=1
+cline vin 0 1p
 vtap0 tap0_src 0 0.125
 xrtap0 tap0_src tap0 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
 vtap1 tap1_src 0 0.175
@@ -49,20 +54,23 @@ vtap19 tap19_src 0 1.075
 xrtap19 tap19_src tap19 0 rppd w=0.5e-6 l=1.654e-6 b=0 m=1
 
 * ------------------------------------------------------------------------
-* controls: sample in window 5, then window 0 at midcode and hold
+* controls: sample in window 5, then windows 0 and 6 at midcode and hold
 * ------------------------------------------------------------------------
-* Window 0 puts node l lowest, where its off switches see the most voltage.
+* Window 0 puts node l lowest, where its off switches see the most voltage,
+* and x 73 mV under vcm. The copy in window 6 holds x 73 mV over vcm.
 vxrst xrst 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 vtrk  trk  0 pwl(0 {vdd} 250n {vdd} 251n 0)
 vhold hold 0 pwl(0 0 300n 0 301n {vdd})
 vsel5 sel5 0 pwl(0 {vdd} 400n {vdd} 401n 0)
 vsel0 sel0 0 pwl(0 0 400n 0 401n {vdd})
+vsel0h sel0h 0 0
 vb8   b8   0 pwl(0 0 400n 0 401n {vdd})
 vsel1 sel1 0 0
 vsel2 sel2 0 0
 vsel3 sel3 0 0
 vsel4 sel4 0 0
 vsel6 sel6 0 0
+vsel6h sel6h 0 pwl(0 0 400n 0 401n {vdd})
 vsel7 sel7 0 0
 vsel8 sel8 0 0
 vsel9 sel9 0 0
@@ -83,22 +91,57 @@ vtrim tr1 0 {vdd}
 xsmp vin x xr tap5 trk xrst hold tap5 vdda 0 elvs_sample
 xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vrl vrh vdda 0 elvs_mux
-xdac x vrl vrh bits bits bits bits bits bits bits bits b8 tr1 tr1 bits xrst tap5 vdda 0 elvs_dac
+xdsw x l vrl vrh bits bits bits bits bits bits bits bits b8 tr1 tr1 bits xrst tap5
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda 0 elvs_dac_switch
+xdar x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 0 elvs_dac_array
 xsa  x xr saclk outp outn vdda 0 elvs_sacmp
 xbp  outp_buf outp vdda 0 sg13g2_buf_1
 xbn  outn_buf outn vdda 0 sg13g2_buf_1
+
+* copy in window 6
+xsmph vin xh xrh tap5 trk xrst hold tap5 vdda 0 elvs_sample
+xmuxh tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
++ sel0h sel1 sel2 sel3 sel4 sel5 sel6h sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vrlh vrhh vdda 0 elvs_mux
+xdswh xh lh vrlh vrhh bits bits bits bits bits bits bits bits b8 tr1 tr1 bits xrst tap5
++ p0h p1h p2h p3h p4h p5h p6h p7h p8h t0h t1h t2h vdda 0 elvs_dac_switch
+xdarh xh lh p0h p1h p2h p3h p4h p5h p6h p7h p8h vrlh t0h t1h t2h 0 elvs_dac_array
+xsah  xh xrh saclk outph outnh vdda 0 elvs_sacmp
+xbph  outph_buf outph vdda 0 sg13g2_buf_1
+xbnh  outnh_buf outnh vdda 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------
 * analysis
 * ------------------------------------------------------------------------
 * The droop is read from 1 us to 9.4 us, the longest hold of a frame.
+.save v(x) v(xr) v(l) v(xh) v(xrh) v(lh)
 .tran 2n 9.4u
-.meas tran x_start  find v(x)  at=1u
-.meas tran x_end    find v(x)  at=9.4u
-.meas tran xr_start find v(xr) at=1u
-.meas tran xr_end   find v(xr) at=9.4u
-.meas tran leak_x_pa  param='abs(x_end-x_start)*ctot/8.4u*1e12'
-.meas tran leak_xr_pa param='abs(xr_end-xr_start)*ctot/8.4u*1e12'
+.meas tran x_start   find v(x)   at=1u
+.meas tran x_end     find v(x)   at=9.4u
+.meas tran xr_start  find v(xr)  at=1u
+.meas tran xr_end    find v(xr)  at=9.4u
+.meas tran l_start   find v(l)   at=1u
+.meas tran l_end     find v(l)   at=9.4u
+.meas tran xh_start  find v(xh)  at=1u
+.meas tran xh_end    find v(xh)  at=9.4u
+.meas tran xrh_start find v(xrh) at=1u
+.meas tran xrh_end   find v(xrh) at=9.4u
+.meas tran lh_start  find v(lh)  at=1u
+.meas tran lh_end    find v(lh)  at=9.4u
+
+* per window
+.meas tran leak_x_w0_pa  param='abs(x_end-x_start)*ctot/8.4u*1e12'
+.meas tran leak_xr_w0_pa param='abs(xr_end-xr_start)*ctot/8.4u*1e12'
+.meas tran leak_l_w0_pa  param='abs(l_end-l_start)*cl/8.4u*1e12'
+.meas tran leak_x_w6_pa  param='abs(xh_end-xh_start)*ctot/8.4u*1e12'
+.meas tran leak_xr_w6_pa param='abs(xrh_end-xrh_start)*ctot/8.4u*1e12'
+.meas tran leak_l_w6_pa  param='abs(lh_end-lh_start)*cl/8.4u*1e12'
 * what the comparator sees, referred to the input through the attenuation of about 2.07
-.meas tran droop_lsb  param='abs((x_end-x_start)-(xr_end-xr_start))*2.07/lsb'
+.meas tran droop_w0_lsb  param='abs((x_end-x_start)-(xr_end-xr_start))*2.07/lsb'
+.meas tran droop_w6_lsb  param='abs((xh_end-xh_start)-(xrh_end-xrh_start))*2.07/lsb'
+
+* worst of both
+.meas tran leak_x_pa  param='max(leak_x_w0_pa,leak_x_w6_pa)'
+.meas tran leak_xr_pa param='max(leak_xr_w0_pa,leak_xr_w6_pa)'
+.meas tran leak_l_pa  param='max(leak_l_w0_pa,leak_l_w6_pa)'
+.meas tran droop_lsb  param='max(droop_w0_lsb,droop_w6_lsb)'
 .end

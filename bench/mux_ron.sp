@@ -1,27 +1,29 @@
-elvs_mux on-resistance and window settling
+elvs_mux on-resistance in every window
 * ------------------------------------------------------------------------
-* mux_ron.sp   TG resistance at mid-rail and SAR step settling
+* mux_ron.sp   TG resistance of both window lines at every tap
 * ------------------------------------------------------------------------
 .param vdd=1.2
+.param kwin=8
 
 vdda vdda 0 {vdd}
-* window 8 selected: vrl on tap8 (0.525 V), vrh on tap12 (0.725 V)
-vsel sel8 0 {vdd}
-vsel0 sel0 0 0
-vsel1 sel1 0 0
-vsel2 sel2 0 0
-vsel3 sel3 0 0
-vsel4 sel4 0 0
-vsel5 sel5 0 0
-vsel6 sel6 0 0
-vsel7 sel7 0 0
-vsel9 sel9 0 0
-vsel10 sel10 0 0
-vsel11 sel11 0 0
-vsel12 sel12 0 0
-vsel13 sel13 0 0
-vsel14 sel14 0 0
-vsel15 sel15 0 0
+
+* window kwin selected
+vsel0 sel0 0 {vdd*(kwin==0)}
+vsel1 sel1 0 {vdd*(kwin==1)}
+vsel2 sel2 0 {vdd*(kwin==2)}
+vsel3 sel3 0 {vdd*(kwin==3)}
+vsel4 sel4 0 {vdd*(kwin==4)}
+vsel5 sel5 0 {vdd*(kwin==5)}
+vsel6 sel6 0 {vdd*(kwin==6)}
+vsel7 sel7 0 {vdd*(kwin==7)}
+vsel8 sel8 0 {vdd*(kwin==8)}
+vsel9 sel9 0 {vdd*(kwin==9)}
+vsel10 sel10 0 {vdd*(kwin==10)}
+vsel11 sel11 0 {vdd*(kwin==11)}
+vsel12 sel12 0 {vdd*(kwin==12)}
+vsel13 sel13 0 {vdd*(kwin==13)}
+vsel14 sel14 0 {vdd*(kwin==14)}
+vsel15 sel15 0 {vdd*(kwin==15)}
 vtap0 tap0 0 0.125
 vtap1 tap1 0 0.175
 vtap2 tap2 0 0.225
@@ -51,10 +53,33 @@ ivrl vrl 0 1u
 ivrh vrh 0 1u
 
 .control
+* window 8 at mid-rail
 op
 let ron_vrl_ohm = (0.525-v(vrl))/1u
 let ron_vrh_ohm = (0.725-v(vrh))/1u
 echo "ron_vrl_ohm = $&ron_vrl_ohm"
 echo "ron_vrh_ohm = $&ron_vrh_ohm"
+
+* every window, worst of both lines. Vectors belong to the plot of one
+* analysis, so the worst case is kept in shell variables.
+set ron_max = 0
+set ron_window = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam kwin = $k
+  reset
+  op
+  let low = (0.125 + 0.05*$k - v(vrl))/1u
+  let high = (0.325 + 0.05*$k - v(vrh))/1u
+  if low gt $ron_max
+    set ron_max = $&low
+    set ron_window = $k
+  end
+  if high gt $ron_max
+    set ron_max = $&high
+    set ron_window = $k
+  end
+end
+echo "ron_max_ohm = $ron_max"
+echo "ron_max_window = $ron_window"
 .endc
 .end

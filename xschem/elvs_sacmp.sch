@@ -22,14 +22,14 @@ C {lab_pin.sym} 840 -1030 0 0 {name=l2 lab=vdda}
 C {lab_pin.sym} 800 -1000 0 0 {name=l3 lab=rst}
 C {lab_pin.sym} 840 -1000 0 0 {name=l4 lab=vdda}
 T {input pair} 300 -790 0 0 0.3 0.3 {}
-T {12 x 1.5 um = 18 um2 each, 0.73 mV sigma. W/L of 8 keeps gm/Id near 12} 300 -760 0 0 0.18 0.18 {}
-T {at fast_hot, and the overlap tunnelling stays under 10 pA.} 300 -746 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -700 0 0 {name=Minp l=1.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 x 2 um = 12 um2 each, 0.9 mV sigma. In reset the gate current into the} 300 -760 0 0 0.18 0.18 {}
+T {drain overlap grows with W, so W is halved to keep x under 10 pA at fast_hot.} 300 -746 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -700 0 0 {name=Minp l=2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -670 0 0 {name=l13 lab=dn}
 C {lab_pin.sym} 840 -730 0 0 {name=l14 lab=tail}
 C {lab_pin.sym} 800 -700 0 0 {name=l15 lab=inp}
 C {lab_pin.sym} 840 -700 0 0 {name=l16 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=Minn l=1.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=Minn l=2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -670 0 0 {name=l17 lab=dp}
 C {lab_pin.sym} 1020 -730 0 0 {name=l18 lab=tail}
 C {lab_pin.sym} 980 -700 0 0 {name=l19 lab=inn}
