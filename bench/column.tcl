@@ -29,7 +29,7 @@ if {![file exists $image]} {
     exit 2
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD} {
     if {![info exists env($name)]} {
         puts stderr "column: $name is not set"
         exit 2
@@ -40,6 +40,8 @@ set supply $env(SIGNOFF_VDDD)
 # ------------------------------------------------------------------------
 # cases
 # ------------------------------------------------------------------------
+# A reset case converts a static input once more, in the first frame after
+# a reset asserted in the middle of a conversion.
 proc read_cases {path} {
     set found {}
     set file [open $path]
@@ -52,71 +54,150 @@ proc read_cases {path} {
             error "$path: unreadable line: $line"
         }
         lassign $line kind input shift
-        if {$kind ni {static shifted} || ![string is double -strict $input] || ![string is double -strict $shift]} {
+        if {$kind ni {static shifted reset} || ![string is double -strict $input] || ![string is double -strict $shift]} {
             error "$path: unreadable line: $line"
         }
         lappend found [list $kind $input $shift]
     }
     close $file
+
+    set static {}
+    foreach case $found {
+        if {[lindex $case 0] eq "static"} {
+            lappend static [lindex $case 1]
+        }
+    }
+    foreach case $found {
+        lassign $case kind input shift
+        if {$kind ne "reset"} {
+            continue
+        }
+        if {$shift != 0} {
+            error "$path: reset case $input has a ramp shift"
+        }
+        if {$input ni $static} {
+            error "$path: reset case $input is not a static input"
+        }
+    }
     return $found
+}
+
+# ------------------------------------------------------------------------
+# frames of one run
+# ------------------------------------------------------------------------
+# A run starts with the offset frame after reset, then converts one frame
+# for each case. A reset case first starts a frame that reset cuts in its
+# SAR phase, then has the offset frame after that reset and the conversion.
+set period 312.5e-9
+set first  100e-9
+set cycle0 [expr {$first + 2 * $period}]
+set frame  [expr {32 * $period}]
+
+# rst_n falls in the SAR phase while the StrongARM evaluates, and rises in
+# the low phase two clocks later, so cycle 0 of the next frame is edge 25
+# of the cut one.
+set cut_assert  22.75
+set cut_release 24.75
+set cut_length  25
+
+proc frames {cases} {
+    global cycle0 frame period cut_length
+    set start $cycle0
+    set found [list [list offset $start {}]]
+    set start [expr {$start + $frame}]
+    foreach case $cases {
+        if {[lindex $case 0] eq "reset"} {
+            lappend found [list cut $start {}]
+            set start [expr {$start + $cut_length * $period}]
+            lappend found [list offset $start {}]
+            set start [expr {$start + $frame}]
+        }
+        lappend found [list convert $start $case]
+        set start [expr {$start + $frame}]
+    }
+    return $found
+}
+
+# Frames a run simulates, near enough to balance the runs and to start
+# the longest first.
+proc run_cost {cases} {
+    set cost 1
+    foreach case $cases {
+        incr cost [expr {[lindex $case 0] eq "reset" ? 3 : 1}]
+    }
+    return $cost
 }
 
 # ------------------------------------------------------------------------
 # waves and measures of one run
 # ------------------------------------------------------------------------
-# A run is the offset frame after reset, then one frame for each case.
-set period 312.5e-9
-set cycle0 [expr {100e-9 + 2 * $period}]
-set frame  [expr {32 * $period}]
-
-proc frame_start {index} {
-    global cycle0 frame
-    return [expr {$cycle0 + $index * $frame}]
-}
-
-proc waves {cases} {
-    global period
-    set count [llength $cases]
+proc waves {frames} {
+    global period first frame cut_assert cut_release
+    set count [llength $frames]
+    set converts [lsearch -all -index 0 $frames convert]
 
     # the pixel moves in the idle cycles before the frame that converts it
-    set first_input [lindex $cases 0 1]
-    set pixel "vpix pix 0 pwl(0 $first_input"
-    for {set index 2} {$index <= $count} {incr index} {
-        set change [expr {[frame_start $index] - 2 * $period}]
-        append pixel [format " %.6e %s %.6e %s" $change [lindex $cases $index-2 1] \
-            [expr {$change + 10e-9}] [lindex $cases $index-1 1]]
+    set previous [lindex $frames [lindex $converts 0] 2 1]
+    set pixel "vpix pix 0 pwl(0 $previous"
+    foreach index [lrange $converts 1 end] {
+        lassign [lindex $frames $index] kind start case
+        set change [expr {$start - 2 * $period}]
+        append pixel [format " %.6e %s %.6e %s" $change $previous [expr {$change + 10e-9}] [lindex $case 1]]
+        set previous [lindex $case 1]
     }
     append pixel ")"
 
-    # each frame's ramp carries its case's shift; the offset frame takes the first
-    set bases [list [expr {0.2 + [lindex $cases 0 2]}]]
-    foreach case $cases {
-        lappend bases [expr {0.2 + [lindex $case 2]}]
+    # each frame's ramp carries its case's shift, a frame without a case
+    # takes that of the next one, and reset sends the ramp back to its start
+    set bases {}
+    for {set index 0} {$index < $count} {incr index} {
+        set next [lsearch -start $index -index 0 $frames convert]
+        lappend bases [expr {0.2 + [lindex $frames $next 2 2]}]
     }
     set ramp "vramp ramp_src 0 pwl(0 [lindex $bases 0]"
-    for {set index 0} {$index <= $count} {incr index} {
-        set start [frame_start $index]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $frames $index] kind start
         set base [lindex $bases $index]
-        set next [lindex $bases [expr {min($index + 1, $count)}]]
+        set next [lindex $bases [expr {min($index + 1, $count - 1)}]]
+        set hold [expr {$kind eq "cut" ? $cut_assert : 31}]
         append ramp [format "\n+ %.6e %.4f %.6e %.4f %.6e %.4f %.6e %.4f" \
             [expr {$start + 3 * $period}] $base [expr {$start + 19 * $period}] [expr {$base + 0.8}] \
-            [expr {$start + 31 * $period}] [expr {$base + 0.8}] [expr {$start + 31 * $period + 10e-9}] $next]
+            [expr {$start + $hold * $period}] [expr {$base + 0.8}] [expr {$start + $hold * $period + 10e-9}] $next]
     }
     append ramp ")"
 
+    # held over two rising and one falling edge, so every register sees it,
+    # and released in the low phase, so the next rising edge is cycle 0
+    set release [expr {$first + 1.75 * $period}]
+    set reset [format "vrst rst_src 0 pwl(0 0 %.6e 0 %.6e {vddd}" $release [expr {$release + 1e-9}]]
+    foreach item $frames {
+        lassign $item kind start
+        if {$kind eq "cut"} {
+            set fall [expr {$start + $cut_assert * $period}]
+            set rise [expr {$start + $cut_release * $period}]
+            append reset [format "\n+ %.6e {vddd} %.6e 0 %.6e 0 %.6e {vddd}" \
+                $fall [expr {$fall + 1e-9}] $rise [expr {$rise + 1e-9}]]
+        }
+    }
+    append reset ")"
+
     # the code is read in cycle 29, and the supply charge over each frame
     set measures ""
-    for {set index 0} {$index <= $count} {incr index} {
-        set read [expr {[frame_start $index] + 29.5 * $period}]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $frames $index] kind start
+        if {$kind eq "cut"} {
+            continue
+        }
+        set read [expr {$start + 29.5 * $period}]
         for {set bit 0} {$bit < 11} {incr bit} {
             append measures [format ".meas tran f%db%d find v(code%d) at=%.6e\n" $index $bit $bit $read]
         }
         append measures [format ".meas tran f%dvalid find v(valid) at=%.6e\n" $index $read]
         append measures [format ".meas tran f%dcharge integ i(vdda) from=%.6e to=%.6e\n" $index \
-            [frame_start $index] [frame_start [expr {$index + 1}]]]
+            $start [expr {$start + $frame}]]
     }
-    set stop [format %.6e [expr {[frame_start [expr {$count + 1}]] + 20e-9}]]
-    return [list $pixel $ramp $stop $measures]
+    set stop [format %.6e [expr {[lindex $frames end 1] + $frame + 20e-9}]]
+    return [list $pixel $ramp $reset $stop $measures]
 }
 
 # ------------------------------------------------------------------------
@@ -126,16 +207,28 @@ set file [open $template]
 set text [read $file]
 close $file
 
+# Each reset case joins the run with the fewest frames.
 set all_cases [read_cases $cases]
+set groups {}
+set regular [lsearch -all -inline -not -index 0 $all_cases reset]
+for {set next 0} {$next < [llength $regular]} {incr next $frames_per_run} {
+    lappend groups [lrange $regular $next [expr {$next + $frames_per_run - 1}]]
+}
+foreach case [lsearch -all -inline -index 0 $all_cases reset] {
+    set costs [lmap group $groups {run_cost $group}]
+    set shortest [lsearch -exact $costs [tcl::mathfunc::min {*}$costs]]
+    lset groups $shortest [linsert [lindex $groups $shortest] end $case]
+}
+
 set runs {}
-for {set first 0} {$first < [llength $all_cases]} {incr first $frames_per_run} {
-    set group [lrange $all_cases $first [expr {$first + $frames_per_run - 1}]]
+foreach group $groups {
     set folder [file join $env(SIGNOFF_DIR) [format "run%02d" [llength $runs]]]
     file mkdir $folder
-    lassign [waves $group] pixel ramp stop measures
+    set run_frames [frames $group]
+    lassign [waves $run_frames] pixel ramp reset stop measures
     set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @STDCELLS@ $stdcells @ROOT@ $root @PIXEL@ $pixel @RAMP@ $ramp @STOP@ $stop \
-        @MEASURES@ $measures] $text]
+        @STDCELLS@ $stdcells @ROOT@ $root @PIXEL@ $pixel @RAMP@ $ramp @RESET@ $reset \
+        @STOP@ $stop @MEASURES@ $measures] $text]
     set file [open [file join $folder frame.sp] w]
     puts -nonewline $file $deck
     close $file
@@ -150,13 +243,14 @@ for {set first 0} {$first < [llength $all_cases]} {incr first $frames_per_run} {
     puts $file ".model elvs_ctrl_logic d_cosim simulation=\"ivlng\""
     puts $file "+ sim_args=\[\"./elvs_ctrl.vvp\"\] delay=100p"
     close $file
-    lappend runs [list $folder $group]
+    lappend runs [list $folder $run_frames $stop [run_cost $group]]
 }
 
 # ------------------------------------------------------------------------
 # simulation
 # ------------------------------------------------------------------------
-set status [pool::run [lmap run $runs {lindex $run 0}] frame.sp $workers]
+set order [lmap run [lsort -integer -decreasing -index 3 $runs] {lindex $run 0}]
+set status [pool::run $order frame.sp $workers]
 
 # ------------------------------------------------------------------------
 # results
@@ -165,12 +259,13 @@ set failures {}
 set static {}
 set base [dict create]
 set shifted {}
+set after_reset {}
 set powers {}
 set offsets {}
 set seconds {}
 set table "run,kind,input_V,shift_V,offset_frame_code,code\n"
 foreach run $runs {
-    lassign $run folder group
+    lassign $run folder run_frames stop
     if {[dict get $status $folder] ne "ok"} {
         lappend failures "$folder: [dict get $status $folder]"
         continue
@@ -183,51 +278,67 @@ foreach run $runs {
         lappend failures "$folder: $problem"
         continue
     }
+    set read [lsearch -all -not -index 0 $run_frames cut]
     set names {}
-    for {set index 0} {$index <= [llength $group]} {incr index} {
+    foreach index $read {
         lappend names f${index}valid f${index}charge
         for {set bit 0} {$bit < 11} {incr bit} {
             lappend names f${index}b$bit
         }
     }
+
+    # valid is low exactly in the offset frames, the one after a cut too
     if {[catch {
         set values [measure::measures $log $names]
-        set codes {}
-        for {set index 0} {$index <= [llength $group]} {incr index} {
+        set codes [dict create]
+        foreach index $read {
             set bits {}
             for {set bit 0} {$bit < 11} {incr bit} {
                 lappend bits [dict get $values f${index}b$bit]
             }
-            lappend codes [measure::code_from_bits $bits $supply]
+            dict set codes $index [measure::code_from_bits $bits $supply]
             set valid [measure::code_from_bits [list [dict get $values f${index}valid]] $supply]
-            if {$valid != ($index > 0)} {
-                error "valid is $valid in frame $index"
+            set kind [lindex $run_frames $index 0]
+            if {$valid != ($kind eq "convert")} {
+                error "valid is $valid in $kind frame $index"
             }
         }
+        set file [open [file join $folder cpu.log]]
+        set times [read $file]
+        close $file
+        lappend seconds [measure::frame_seconds $times [expr {($stop - $cycle0) / $frame}]]
     } message]} {
         lappend failures "$folder: $message"
         continue
     }
-    if {[regexp {Total analysis time \(seconds\) = (\S+)} $log -> cpu]} {
-        lappend seconds [expr {$cpu / ([llength $group] + 1)}]
-    }
-    set offset_code [lindex $codes 0]
-    lappend offsets $offset_code
-    set index 0
-    foreach case $group {
-        incr index
+
+    foreach index $read {
+        lassign [lindex $run_frames $index] kind start case
+        set code [dict get $codes $index]
+        if {$kind eq "offset"} {
+            set offset_code $code
+            lappend offsets $code
+            continue
+        }
         lassign $case kind input shift
-        set code [lindex $codes $index]
         append table "[file tail $folder],$kind,$input,$shift,$offset_code,$code\n"
-        if {$kind eq "static"} {
-            lappend static [list $input $code]
-            dict set base $input $code
-            lappend powers [measure::frame_power [dict get $values f${index}charge] $env(SIGNOFF_VDD) $frame]
-            puts [format "code_%03.0fmv = %d" [expr {$input * 1000}] $code]
-        } else {
-            lappend shifted [list $input $code]
-            puts [format "code_%03.0fmv_%s%02.0fmv = %d" [expr {$input * 1000}] \
-                [expr {$shift < 0 ? "minus" : "plus"}] [expr {abs($shift) * 1000}] $code]
+        switch $kind {
+            static {
+                lappend static [list $input $code]
+                dict set base $input $code
+                lappend powers [measure::frame_power [dict get $values f${index}charge] $env(SIGNOFF_VDD) $frame]
+                puts [format "code_%03.0fmv = %d" [expr {$input * 1000}] $code]
+            }
+            shifted {
+                lappend shifted [list $input $code]
+                puts [format "code_%03.0fmv_%s%02.0fmv = %d" [expr {$input * 1000}] \
+                    [expr {$shift < 0 ? "minus" : "plus"}] [expr {abs($shift) * 1000}] $code]
+            }
+            reset {
+                lappend after_reset [list $input $code]
+                puts [format "code_%03.0fmv_after_reset = %d" [expr {$input * 1000}] $code]
+                puts [format "reset_offset_frame_code = %d" $offset_code]
+            }
         }
     }
 }
@@ -248,9 +359,10 @@ if {[llength $failures] > 0} {
 # ------------------------------------------------------------------------
 puts [format "static_err_lsb = %.3f" [measure::endpoint_error $static]]
 puts [format "ramp_shift_lsb = %d" [measure::shift_change $base $shifted]]
+if {[llength $after_reset] > 0} {
+    puts [format "reset_case_lsb = %d" [measure::shift_change $base $after_reset]]
+}
 puts [format "power_uw = %.3f" [expr {[tcl::mathfunc::max {*}$powers] * 1e6}]]
 puts [format "offset_frame_code_min = %d" [tcl::mathfunc::min {*}$offsets]]
 puts [format "offset_frame_code_max = %d" [tcl::mathfunc::max {*}$offsets]]
-if {[llength $seconds] > 0} {
-    puts [format "frame_cpu_s = %.1f" [tcl::mathfunc::max {*}$seconds]]
-}
+puts [format "frame_cpu_s = %.1f" [tcl::mathfunc::max {*}$seconds]]

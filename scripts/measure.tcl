@@ -5,7 +5,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export measures code_from_bits endpoint_error shift_change frame_power \
-        sampled_noise noise_total
+        frame_seconds sampled_noise noise_total
 }
 
 # ------------------------------------------------------------------------
@@ -128,6 +128,35 @@ proc measure::frame_power {charge supply seconds} {
 }
 
 # ------------------------------------------------------------------------
+# simulation time
+# ------------------------------------------------------------------------
+# text is the output of the shell's times after one ngspice run. Its second
+# line holds the user and system time of the children, which is shared
+# over the frames simulated. ngspice's own "Total analysis time" is wall
+# time, so it is not used.
+proc measure::frame_seconds {text frames} {
+    if {![string is double -strict $frames] || $frames <= 0} {
+        error "frame count must be positive"
+    }
+    set lines [lsearch -all -inline -not [split [string trim $text] \n] ""]
+    if {[llength $lines] != 2} {
+        error "times output has [llength $lines] lines, not 2"
+    }
+    set seconds 0.0
+    set parts [lindex $lines 1]
+    if {[llength $parts] != 2} {
+        error "child times unreadable: $parts"
+    }
+    foreach part $parts {
+        if {![regexp {^(\d+)m(\d+(?:\.\d*)?)s$} $part -> minutes rest]} {
+            error "child times unreadable: $parts"
+        }
+        set seconds [expr {$seconds + 60 * $minutes + $rest}]
+    }
+    return [expr {$seconds / $frames}]
+}
+
+# ------------------------------------------------------------------------
 # input-referred noise
 # ------------------------------------------------------------------------
 # Reset noise of x and of its replica xr, both frozen on Ctot = A Cs and
@@ -153,6 +182,27 @@ proc measure::noise_total {sampled_uv comparator_uv gain lsb_uv} {
     }
     set comparator [expr {$gain * $comparator_uv}]
     return [expr {sqrt($sampled_uv ** 2 + $comparator ** 2) / $lsb_uv}]
+}
+
+# {code error} of the code whose step lies nearest 1 LSB, the lower code
+# of two equally near ones
+proc measure::best_trim {steps} {
+    if {[llength $steps] == 0} {
+        error "no boundary steps"
+    }
+    set best {}
+    set code 0
+    foreach step $steps {
+        if {![string is double -strict $step]} {
+            error "boundary step is not a number: $step"
+        }
+        set error [expr {abs($step - 1.0)}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $code $error]
+        }
+        incr code
+    }
+    return $best
 }
 
 package provide measure 1.0

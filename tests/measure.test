@@ -107,6 +107,52 @@ test power-window {an empty window fails} -body {
 } -returnCodes error -result {power window must be positive}
 
 # ------------------------------------------------------------------------
+# code after a mid-frame reset
+# ------------------------------------------------------------------------
+test reset-change {distance from the static code, either sign} -body {
+    set base {0.627 1093 0.298 251}
+    list [measure::shift_change $base {{0.627 1095}}] [measure::shift_change $base {{0.627 1090}}]
+} -result {2 3}
+
+test reset-missing {an input without a static code fails} -body {
+    measure::shift_change {0.298 251} {{0.627 1093}}
+} -returnCodes error -result {no unshifted code for input 0.627}
+
+# ------------------------------------------------------------------------
+# simulation time
+# ------------------------------------------------------------------------
+# children took 1 min 58.5 s user and 1.5 s system: 120 s over 4 frames
+test seconds-known {child user and system time over the frames} -body {
+    set text "0m0.010000s 0m0.020000s\n1m58.500000s 0m1.500000s\n"
+    format %.2f [measure::frame_seconds $text 4]
+} -result 30.00
+
+test seconds-lines {the shell's own line is not taken} -body {
+    list [format %.2f [measure::frame_seconds "0m9.000s 0m1.000s\n0m2.000s 0m0.000s" 1]] \
+         [format %.2f [measure::frame_seconds "0m2.000s 0m0.000s\n0m9.000s 0m1.000s" 1]]
+} -result {2.00 10.00}
+
+test seconds-fraction {a partial frame counts by its length} -body {
+    format %.1f [measure::frame_seconds "0m0s 0m0s\n1m30.3s 0m0s" 2.58]
+} -result 35.0
+
+test seconds-missing {an empty file fails} -body {
+    measure::frame_seconds "" 4
+} -returnCodes error -result {times output has 0 lines, not 2}
+
+test seconds-garbled {a garbled time fails} -body {
+    measure::frame_seconds "0m0s 0m0s\n1m30.3 0m0s" 4
+} -returnCodes error -result {child times unreadable: 1m30.3 0m0s}
+
+test seconds-short {a line with one time fails} -body {
+    measure::frame_seconds "0m0s 0m0s\n1m30s" 4
+} -returnCodes error -result {child times unreadable: 1m30s}
+
+test seconds-frames {a zero frame count fails} -body {
+    measure::frame_seconds "0m0s 0m0s\n1m30s 0m0s" 0
+} -returnCodes error -result {frame count must be positive}
+
+# ------------------------------------------------------------------------
 # noise
 # ------------------------------------------------------------------------
 # 2 k T A / Cs at 300 K, A = 2, Cs = 2 pF: sqrt(8.28e-9) V = 91.0 uV
@@ -134,5 +180,30 @@ test total-order {the gain scales the comparator, not the sampled part} -body {
 test total-garbled {a missing part fails} -body {
     measure::noise_total 300 {} 2 100
 } -returnCodes error -result {noise parts must be non-negative numbers}
+
+# ------------------------------------------------------------------------
+# trim search
+# ------------------------------------------------------------------------
+test best-trim-known {the step nearest 1 LSB wins} -body {
+    lassign [measure::best_trim {1.9 1.45 1.02 0.61 0.2}] code error
+    list $code [format %.3f $error]
+} -result {2 0.020}
+
+test best-trim-sign {a step of -1 LSB is no match for +1} -body {
+    lassign [measure::best_trim {-1.0 0.7 2.0}] code error
+    list $code [format %.3f $error]
+} -result {1 0.300}
+
+test best-trim-order {unequal candidates in both orders} -body {
+    list [lindex [measure::best_trim {1.3 0.8 1.25}] 0] [lindex [measure::best_trim {1.25 0.8 1.3}] 0]
+} -result {1 1}
+
+test best-trim-empty {no steps fails} -body {
+    measure::best_trim {}
+} -returnCodes error -result {no boundary steps}
+
+test best-trim-garbled {a garbled step fails} -body {
+    measure::best_trim {1.0 nan?}
+} -returnCodes error -result {boundary step is not a number: nan?}
 
 cleanupTests
