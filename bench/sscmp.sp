@@ -81,13 +81,14 @@ xleak ramp_leak vin_leak az sel_ramp on out_leak vdd_leak 0 elvs_sscmp
 * loop gain, auto-zero held
 xpm   ramp_pm   vin_pm   on off      on out_pm   vdd_pm   0 elvs_sscmp
 
-* kit buffer input as the load
-cllow  out_low  0 3f
-clhigh out_high 0 3f
-clmid  out_mid  0 3f
-clref  out_ref  0 3f
-clleak out_leak 0 3f
-clpm   out_pm   0 3f
+* the column's receiving kit buffer on vddd as the load
+vddd   vddd     0 {vddd}
+xbllow  trip_low  out_low  vddd 0 sg13g2_buf_1
+xblhigh trip_high out_high vddd 0 sg13g2_buf_1
+xblmid  trip_mid  out_mid  vddd 0 sg13g2_buf_1
+xblref  trip_ref  out_ref  vddd 0 sg13g2_buf_1
+xblleak trip_leak out_leak vddd 0 sg13g2_buf_1
+xblpm   trip_pm   out_pm   vddd 0 sg13g2_buf_1
 
 .ic v(xlow.inv_in)=0     v(xlow.inv_out)=0
 .ic v(xhigh.inv_in)={vdd} v(xhigh.inv_out)={vdd}

@@ -114,3 +114,62 @@ simulated when it was entered, because the trim procedure and its bench are not 
        row must carry each sample's comparator offset
      - the trim bench with the model and the drawn array (pending); the RTL testbench checks
        the offset-frame code on the code pins
+
+3 Second round
+--------------
+
+The sections on the drawn array, the model and the trim procedure were read once more against
+the built schematics, before the array was drawn. The findings and the runs that cover them are
+below. A run named as pending is listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The kit's Magic cap_cmim generator draws nothing under 2.00 x 2.00 um, so a 1.14 x 1.16 um
+       trim unit comes out at 6.3 fF (about 1.4 LSB a step) and fails LVS on area. The 1.64 um
+       TopMetal1 overhangs a 1.14 um MIM onto its own bottom plate.
+     - blocks the layout
+     - the layout script paints the trim unit itself (MIM 1.14 x 1.16 um with one via), and DRC
+       runs on one unit alone before the array
+     - DRC and LVS of elvs_dac_array in its own configuration; the array_trim row over 10
+       samples
+   * - R12
+     - A model that draws kT/C and comparator noise on every conversion differs from the
+       noiseless transistor column by 3 LSB or more on about 45 % of fast_hot runs, because the
+       offset frame's own draw shifts every code of the run.
+     - misses a limit
+     - the model gets a noise switch, off for the agreement with the transistors and for static
+       DNL, on for the trim procedure's readings
+     - row model_agreement at every corner (pending with the model)
+   * - R13
+     - Drawn capacitance from x to l adds to the bridge (0.21 LSB of boundary step per fF), and
+       the schematic's 15 fF wire load on l disappears. About 8 fF of x-to-l coupling pushes the
+       trim optimum below code 0.
+     - risks the trim and DNL rows
+     - the l units form one guarded block with the bridge at its edge next to x, the trim units
+       sit at the switch-cell edge, and the fixed bridge is sized from the first extraction
+     - the array_trim row; the boundary step against trim code at every corner on the extracted
+       array (array bench)
+   * - R14
+     - One offset-frame reading centres the trim inputs with about 0.7 LSB rms of noise plus
+       0.5 LSB of truncation, and inputs 1 LSB apart then lose most of their sensitivity to the
+       trim code.
+     - risks the trim row
+     - inputs about 4 LSB either side of the boundary's estimate, the offset averaged over
+       several reset frames, and the code picked by the difference nearest the input spacing
+     - the trim procedure's tests and the trim row (both pending with the procedure)
+   * - R15
+     - Ten-sample model and trim benches that redo every block simulation per sample, a
+       bisection offset search and a model fault that reruns a ten-sample row would push CI to
+       31 to 36 minutes on 8 cores.
+     - misses the CI aim
+     - one deck per run for the block parameters, offsets from one slow input ramp, faults aimed
+       at the shortest row, and the column's frame time cut where ngspice spends it
+     - frame time and CI wall time recorded in the README with their runs
