@@ -101,4 +101,4 @@ mismatch-array: all layout
 
 # whole column at tt, three fixed seeds
 mismatch-column: all layout
-	signoff sim $(CONFIG) column -j 2 --corner tt --samples 3 --out $(SWEEPS)/column
+	ELVS_WORKERS=3 signoff sim $(CONFIG) column -j 3 --corner tt --samples 3 --out $(SWEEPS)/column

@@ -26,9 +26,9 @@ vddd vddd 0 {vddd}
 * ------------------------------------------------------------------------
 * clock and reset through kit buffers
 * ------------------------------------------------------------------------
-* Edges of 100 ps, because with 1 ns edges a frame took 15 % more CPU time in
-* short steps through the buffer. The delay keeps the 50 % points in place.
-vclk  clk_src 0 pulse(0 {vddd} {first+0.45n} 100p 100p {period/2-100p} {period})
+* Edges of 1 ns. Edges of 100 ps saved 15 % of CPU time at tt but stopped the
+* slow_cold run with 'timestep too small' in the second frame.
+vclk  clk_src 0 pulse(0 {vddd} {first} 1n 1n {period/2-1n} {period})
 xbclk clk clk_src vddd 0 sg13g2_buf_2
 * reset at the start, and in the middle of a frame for a reset case
 @RESET@
@@ -116,10 +116,10 @@ xcol vin ramp
 * The operating point of the column with its switches off has floating
 * nodes and often fails, so the run starts from zero (uic) and settles
 * during the two clocks of reset before cycle 0.
-* The largest step is 50 ns. With 1 ns, half of the time points fell in
-* cycles where only the clock and the ramp move. Source corners are
-* breakpoints, and the error control still resolves every edge.
-.tran 1n @STOP@ 0 50n uic
+* The largest step stays at 1 ns. Largest steps of 50, 20 and 10 ns were
+* faster at tt but stopped with 'timestep too small' at slow_cold while
+* the StrongARM regenerated in the SAR phase.
+.tran 1n @STOP@ uic
 
 @MEASURES@
 .end

@@ -21,7 +21,7 @@ vddd  vddd 0 {vdd}
 * ------------------------------------------------------------------------
 * clock through a kit buffer, evaluation on its rising edge
 * ------------------------------------------------------------------------
-vclk  clk_src 0 pulse(0 {vdd} {tck/2} 200p 200p {tck/2-200p} {tck})
+vclk  clk_src 0 pulse(0 {vdd} {tck/2} 1n 1n {tck/2-1n} {tck})
 xbclk clk clk_src vddd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------

@@ -201,6 +201,10 @@ foreach vh 0.348 0.448
       * so this run tightens it after the reset, which reloads the options.
       option reltol=1e-5
       tran $tstep $t_stop 0 50n
+      if time[length(time) - 1] lt $t_stop - 1e-9
+        echo "error: the transient stopped early in window $kw"
+        quit 1
+      end
       linearize v(x) v(xr) v(vrl) v(vrh) v(l)
 
       * residue at the first, second and last evaluation

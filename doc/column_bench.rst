@@ -84,11 +84,13 @@ the specification gates it yet.
 4 Step control and run time
 ---------------------------
 
-The deck runs ``.tran 1n STOP 0 50n uic`` with clock edges of 100 ps. Before, ``.tran 1n STOP
-uic`` limited every step to 1 ns (design note Column time step, section 2), and the clock
-source had 1 ns edges. The new edges are delayed by 0.45 ns, so their 50 % points stay where
-they were. signoff's options (method=gear, reltol=1e-4) were left as they are, and ngspice
-lowers trtol to 1 for XSPICE devices.
+The deck runs ``.tran 1n STOP uic``, which limits every step to 1 ns, with clock edges of
+1 ns. The pairs below took a largest step of 50 ns and clock edges of 100 ps, which cut the CPU
+time of a frame at tt by about 40 %. With those settings, and with largest steps of 20 ns and
+10 ns, the column stopped with 'timestep too small' at slow_cold while the StrongARM
+regenerated, so the deck was set back to 1 ns (design note Column time step, section 4). The
+figures of this section record the attempt. signoff's options (method=gear, reltol=1e-4) were
+left as they are, and ngspice lowers trtol to 1 for XSPICE devices.
 
 Each change was timed on the same deck (run01: offset frame and the inputs 0.487, 0.553, 0.627
 and 0.685 V, 5.0 frames), on one frozen schematic netlist at tt, with both settings of a pair

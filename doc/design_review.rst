@@ -50,8 +50,9 @@ in ``signoff/pending`` until it exists.
      - blocks the function
      - cycle 0 is the first rising edge after rst_n release, and the ramp generator shares
        the reset
-     - the RTL testbench's reset sequences, with a reset asserted mid-frame; a column case
-       with reset mid-frame is pending
+     - the RTL testbench's reset sequences, with a reset asserted mid-frame; the column
+       bench's reset case (reset asserted in the SAR phase, figure ``reset_case_lsb``) at every
+       corner
    * - R5
      - During auto-zero a short-channel second stage sits at mid-rail for 937 ns a frame and
        draws 20 to 40 uA, about 3 uW.
@@ -63,7 +64,8 @@ in ``signoff/pending`` until it exists.
        tunnelling counts too.
      - margin
      - leakage on x and on l of 10 pA or less at fast_hot
-     - sacmp bench figure ``ileak_pa``; droop bench on x at fast_hot
+     - sacmp bench figure ``ileak_pa``; droop bench on x and l at fast_hot, in windows 0
+       and 6
    * - R7
      - A 10 um TG has about 6 kOhm near mid-rail at slow_cold 1.08 V, and node l swings from
        0.14 to 1.03 V with the window.
@@ -80,12 +82,13 @@ in ``signoff/pending`` until it exists.
        latch offset were counted.
      - margin
      - rebudgeted to 9 mV coarse and 12.7 mV SAR side, input pair of 8 um2, replica node xr
-     - row coarse_redundancy at every corner; offset sigma over samples (pending)
+     - row coarse_redundancy at every corner; the StrongARM offset over 30 samples at tt and
+       fast_hot (``make mismatch-blocks``, recorded in the mismatch results)
    * - R10
      - A trim unit of 1.14 x 1.14 um is under the 1.3 um2 minimum MIM area.
      - blocks the layout
      - trim unit of 1.14 x 1.16 um, about 2.2 fF, 0.44 LSB a step
-     - DRC of the drawn array (pending until the array is drawn)
+     - DRC of the drawn array in its own configuration
 
 2 Second reading
 ----------------

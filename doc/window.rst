@@ -392,3 +392,36 @@ shifted codes equalled their unshifted ones. Any window error, even one of 0.07 
 changes a code by one when the input's fractional code lies that close to a decision
 level, and the column runs at the configuration's reltol of 1e-4, at which this testbench
 saw single residues move by up to 0.25 LSB. The ramp-shift row therefore stays at 1 LSB.
+
+7 On the extracted array
+------------------------
+
+The window testbench was run again with elvs_dac_array extracted, as every column bench now
+simulates it (``signoff sim signoff/elvsarcolumn.toml window --corner CORNER``). The first
+placement of the array gave an own-window dip of 0.21 LSB at tt and 0.22 LSB at fast_hot,
+because bit 7 was 0.19 LSB light (design note on the MSB placement of the array). With the
+placement that balances each bit's coupling to x the figures are those below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Array
+     - tt
+     - slow_cold
+     - fast_hot
+   * - first placement, extracted
+     - 0.208
+     - not run
+     - 0.224
+   * - balanced placement, extracted
+     - 0.015
+     - stopped
+     - 0.097
+
+At slow_cold on the extracted array the testbench stops with 'timestep too small' on node
+vin in one of its six frames, in the SAR phase. It stopped so with a largest step of 50 ns
+and of 25 ns, and with 100 Newton iterations a step in place of ten, so the slow_cold figure
+is missing and the case stays listed in ``signoff/pending``. The same testbench ran at
+ss_passives_bcs (ss MOS, 1.08 V, -40 C, bcs resistors and capacitors) on the same array and
+gave 0.014 LSB (crossings record).

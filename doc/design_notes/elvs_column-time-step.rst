@@ -20,10 +20,10 @@ each cycle took about 407 points, of which about 310 only filled the 1 ns limit.
 held half of the frame's points. The points that the error control needs are those of the clock
 edges and of the SAR cycles, where the DAC settles and the StrongARM regenerates.
 
-3 Fix
------
+3 First fix, at tt
+-----------------
 
-The deck sets a largest step of 50 ns (``.tran 1n STOP 0 50n uic``). A quiet cycle then takes
+A largest step of 50 ns (``.tran 1n STOP 0 50n uic``) was tried first. A quiet cycle then takes
 about 107 points, nearly all at its two clock edges, and a frame about 6,900 instead of 15,900.
 The CPU time of a frame fell from 137.6 s to 94.9 s, less than the points, because the
 remaining points are the hard ones (more Newton iterations and rejected steps each). On one
@@ -35,3 +35,15 @@ step.
 Each clock edge of 1 ns then still took about 35 short steps while the clock buffer switched.
 With 100 ps edges, delayed so that their 50 % points stay in place, a frame took 13 % less CPU
 time and the codes of the same deck were unchanged.
+
+4 slow_cold
+-----------
+
+With a largest step of 50 ns and clock edges of 100 ps, the first run of the whole column at
+slow_cold stopped with 'timestep too small' in the SAR phase of its second frame, and with
+edges of 1 ns another run stopped the same way. The failures fall in the StrongARM's
+regeneration after a falling clock edge (for example at cycle 22.74 of a frame at 0.487 V),
+where the latch is stiff at -40 C. The same run (run01 of the slow_cold corner, inputs 0.487
+to 0.685 V) was then taken with a largest step of 20 ns and of 10 ns, and both stopped at the
+same place. With 1 ns it ran through, as every corner did before the change. The deck therefore
+keeps a largest step of 1 ns and clock edges of 1 ns, and the frame time is the one of section 1.

@@ -16,14 +16,17 @@ subtracts from every later code.
 
 ## 1 Block diagram
 
-    vin --> elvs_sample --x--+-- elvs_dac <-- vrl, vrh <-- elvs_mux <-- tap0 .. tap19
+    vin --> elvs_sample --x--+-- elvs_dac_array -- elvs_dac_switch <-- vrl, vrh <-- elvs_mux <-- tap0 .. tap19
                              +-> elvs_sacmp (xr) ----------> elvs_ctrl <-- clk, rst_n, trim0 .. 2
     ramp, vin --> elvs_sscmp ----------------------------------^      --> code0 .. 10, valid
 
-The five leaf cells are xschem schematics in `xschem/`. The column `spice/elvs_column.spice`
-joins them with the conversion control `rtl/elvs_ctrl.sv`, which runs inside ngspice through
-d_cosim and Icarus (`spice/elvs_ctrl_cosim.spice`). Every control line enters an analog cell
-through a kit buffer on vdda, and every comparator output leaves through one on vddd.
+The six leaf cells are xschem schematics in `xschem/`. elvs_dac_array, the MIM units of the
+split DAC, is also drawn common-centroid in Magic by `layout/elvs_dac_array.tcl`, and its
+extracted layout replaces the schematic in every bench of the column. The column
+`spice/elvs_column.spice` joins the cells with the conversion control `rtl/elvs_ctrl.sv`, which
+runs inside ngspice through d_cosim and Icarus (`spice/elvs_ctrl_cosim.spice`). Every control
+line enters an analog cell through a kit buffer on vdda, and every comparator output leaves
+through one on vddd.
 
 ## 2 Pins
 
