@@ -47,57 +47,91 @@ logic and the comparator output buffers, and vss is common.
 
 ## 3 Results
 
-The table below holds the figures of the transistor column and its blocks. Each figure comes
-from the schematic (no layout is drawn yet) and names the run that made it. Rows that are not
-met, and parts not yet built, are listed in `signoff/pending`.
+The table below holds the figures of the transistor column and its blocks at the three corners.
+Each figure names the run that made it and says whether elvs_dac_array was its extracted layout
+or its schematic. Rows that are not met, and parts not yet built, are listed in
+`signoff/pending`. Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of
+the simulated capacitances, because ngspice devices are silent in transient.
 
-The figures come from `.ci/run` on a clean clone of commit 282b97b (its `signoff run
-signoff/elvsarcolumn.toml`, SIGNOFF OPEN), on the schematic with estimated wire loads.
-Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of the simulated
-capacitances, because ngspice devices are silent in transient.
+The figures in the table come from `.ci/run` on a clean clone of commit 71cc400 with an empty
+HOME (`signoff run signoff/elvsarcolumn.toml`, SIGNOFF OPEN with only the rows of the model, the
+trim procedure, the logic bench and the flow open), on the extracted elvs_dac_array. The other
+five cells are schematics with estimated wire loads, so signoff labels the rows as met on the
+schematic. The noise stretch row is missed at fast_hot (0.995 LSB), and the power stretch row is
+met.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.777 | 0.777 | 0.777 |
-| code change with the ramp 40 mV high or low (LSB) | 1 | 1 | 1 | 1 |
-| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.941 | 0.490 | 3.474 |
-| input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.641 | 0.470 | 0.834 |
-| StrongARM input noise (uV rms) | 400 | 113.3 | 81.2 | 148.7 |
+| static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.709 | 0.615 | 0.582 |
+| code change with the ramp 40 mV high or low (LSB) | 1 | 0 | 0 | 1 |
+| code change after a reset asserted mid-frame (LSB) | no row | 0 | 0 | 0 |
+| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.931 | 0.484 | 3.373 |
+| input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.757 | 0.551 | 0.995 |
+| StrongARM input noise (uV rms) | 400 | 136.9 | 98.1 | 180.8 |
 | auto-zero settling from either rail (mV) | 2 | 0 | 0 | 0 |
 | auto-zero loop phase margin (deg) | 60 min | 91.8 | 96.5 | 91.3 |
 | outputs unknown after reset (RTL, Icarus) | 0 | 0 | | |
+| array alone: boundary step error at the best trim code, 10 samples (LSB) | 0.5 at tt | 0.075 | | |
 
-The noise stretch row is missed at fast_hot (0.834 LSB). The rows of the real-number model,
-the trim procedure, the logic bench around the model and the OpenROAD flow have no bench yet
-and stand in `signoff/pending`.
+The schematic column (every cell a schematic, the array without wire loads) gave a static error
+of 0.777 LSB at tt and 0.359 LSB at fast_hot, a ramp-shift change of 1 LSB at both, and 0.932
+and 3.382 uW (`signoff sim signoff/elvsarcolumn.toml column --schematic`, with a largest step of
+50 ns and clock edges of 100 ps). Its slow_cold run stopped with 'timestep too small', which
+set the column testbench back to a 1 ns step (`doc/column_bench.rst`).
 
-The twelve static inputs convert at tt to the codes below (same run). The ideal code is
-(vin - 0.2 V) / 390.625 uV, and the offset frame read 447 against an ideal 448.
+The twelve static inputs convert at tt to the codes below (CI run above, extracted). The ideal
+code is (vin - 0.2 V) / 390.625 uV, and the offset frame read 447 at every corner against an
+ideal 448.
 
 | vin (V) | 0.205 | 0.298 | 0.365 | 0.431 | 0.487 | 0.553 | 0.627 | 0.685 | 0.747 | 0.833 | 0.901 | 0.995 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 13 | 251 | 423 | 591 | 734 | 904 | 1093 | 1241 | 1400 | 1620 | 1794 | 2035 |
+| code | 15 | 252 | 423 | 591 | 733 | 901 | 1089 | 1237 | 1395 | 1614 | 1787 | 2026 |
 | ideal | 12.8 | 250.9 | 422.4 | 591.4 | 734.7 | 903.7 | 1093.1 | 1241.6 | 1400.3 | 1620.5 | 1794.6 | 2035.2 |
 
-Design testbenches that no row uses (sample, mux_ron, dac_step, droop, cosim_smoke) are run
-by hand with `make sim BENCH=NAME CORNER=CORNER`; their figures and the range crossings are in
-`doc/crossings.rst` and in the design notes.
+The block records are listed below. Their testbenches are run by hand with `make sim
+BENCH=NAME CORNER=CORNER` or by the sweep targets of section 6.
 
-## 4 Tools
+| Record | What it holds |
+|---|---|
+| `doc/elvs_dac_array.rst` | the drawn array, its checks, and the boundary step against trim code at every corner |
+| `doc/window.rst` | the code error between neighbouring windows, its cause and fix |
+| `doc/column_bench.rst` | the column testbench, its reset case and its step control |
+| `doc/crossings.rst` | every block at the range crossings and with passives against transistors |
+| `doc/mismatch.rst` | coarse trip error, StrongARM offset, trim coverage and the column over fixed seeds |
+| `doc/design_review.rst` | the plan's review findings and what covers each |
+
+## 4 Layout
+
+elvs_dac_array is drawn by `make layout` into `build/layout/elvs_dac_array.gds`. It is 100.0 x
+80.0 um, 8000 um2 (the LVS figure elvs_dac_array.area_um2 of `signoff run
+signoff/elvs_dac_array.toml`), passes the kit's DRC with no violation and matches its schematic
+in LVS. Its own configuration judges the trim row on the extracted array. The row is met at
+0.075 LSB but stays open, because its load cells (elvs_dac_switch, elvs_sample) are not drawn.
+The plot below is made by `doc/plots/elvs_dac_array_layout.py` with KLayout's Python module.
+
+![elvs_dac_array layout](doc/plots/elvs_dac_array_layout.png)
+
+## 5 Tools
 
 The project needs the tools below. The build installs the Debian packages it uses; the others
 come with the machine image.
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: `signoff run signoff/elvsarcolumn.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. |
+| signoff | the project's sign-off: `signoff run signoff/elvsarcolumn.toml` judges every row of the specification, and `signoff run signoff/elvs_dac_array.toml` the drawn array. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's PSP models and d_cosim |
 | xschem | netlists of the leaf cells |
+| Magic | the layout script of elvs_dac_array, and extraction and LVS through signoff |
+| KLayout, Netgen | DRC and LVS through signoff; KLayout's Python module for the layout plot |
 | Icarus Verilog 13 | the control logic, its testbenches and its co-simulation image |
 | Tcl 8.6 with tcllib | the benches' command scripts and the tests |
 | IHP SG13G2 PDK | under `$PDK_ROOT` |
 
-## 5 Commands
+## 6 Commands
+
+Draw the array, netlist the cells and build the logic image:
+
+    make all
 
 Convert the static inputs on the transistor column at typical and print their codes:
 
@@ -108,15 +142,21 @@ Run the tests (Tcl measurement tests, RTL testbench and reset test):
     make test
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` installs
-what it needs, runs the tests and then the sign-off, as CI does.
+what it needs, runs the tests and then the sign-off, as CI does. The runs too long for CI are
+make targets whose results are recorded: `make crossings` (passives against transistors) and
+`make mismatch` (coarse trip error and StrongARM offset over 30 samples, the array over 10
+samples at every corner, and the column at tt over three seeds).
 
-## 6 Run time
+## 7 Run time
 
-One transistor frame took 113 s of one core at tt on the first working column: 226 s for the
-offset frame and one conversion, from `signoff sim signoff/elvsarcolumn.toml column --corner tt`
-with seven runs side by side on 8 cores (schematic). That is slower than the 60 s planned, so
-the column bench converts four inputs a run after one offset frame, which saves 15 of 40
-frames a corner.
+One frame of the column takes 137.5 s of CPU time at tt (frame_cpu_s of the CI run above, the
+user and system time of ngspice divided by the frames of a run), with a largest step of 1 ns.
+A largest step of 50 ns with clock edges of 100 ps cut it by about 40 % at tt, but that setting,
+and steps of 20 and 10 ns, stopped with 'timestep too small' at slow_cold, so the column keeps
+the 1 ns step and the frame time is not cut (listed in `signoff/pending`).
 
-`.ci/run` took 1144 s on 8 cores on a clean clone of commit 282b97b with an empty HOME, of
-which `signoff run` spent 1133 s on its spec check.
+`.ci/run` took 1833 s on 8 cores on a clean clone of commit 71cc400 with an empty HOME and a
+read-only copy of the shared folder beside it. `signoff run signoff/elvs_dac_array.toml` took
+about 30 s, and `signoff run signoff/elvsarcolumn.toml` spent 1757 s on its spec check and 42 s
+on its planted fault. This is just over the 30 minutes aimed at, because the column at three
+corners needs about 11,500 core-seconds at the 1 ns step.
