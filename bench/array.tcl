@@ -15,30 +15,17 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set codes 8
 
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc spill {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
 # ------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------
 set folder [file join $env(SIGNOFF_DIR) trim]
 file mkdir $folder
-spill [file join $folder deck.sp] [string map [list @HEADER@ $env(SIGNOFF_HEADER) \
-    @NETLIST@ $env(SIGNOFF_NETLIST)] [slurp [file join $root bench array_step.sp]]]
+pool::spill [file join $folder deck.sp] [string map [list @HEADER@ $env(SIGNOFF_HEADER) \
+    @NETLIST@ $env(SIGNOFF_NETLIST)] [pool::slurp [file join $root bench array_step.sp]]]
 
 set problem [dict get [pool::run [list $folder] deck.sp 1] $folder]
 if {$problem eq "ok"} {
-    set problem [pool::log_error [slurp [file join $folder run.log]]]
+    set problem [pool::log_error [pool::slurp [file join $folder run.log]]]
 }
 if {$problem ne ""} {
     puts stderr "array: $problem"
@@ -52,7 +39,7 @@ set names {}
 for {set code 0} {$code < $codes} {incr code} {
     lappend names step_code$code
 }
-set found [measure::measures [slurp [file join $folder run.log]] $names]
+set found [measure::measures [pool::slurp [file join $folder run.log]] $names]
 set steps {}
 foreach name $names {
     lappend steps [dict get $found $name]

@@ -22,37 +22,24 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set lsb_uv   [expr {0.8 / 2048 * 1e6}]
 
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc spill {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
 # ------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------
 # The capacitance deck is a template; the StrongARM deck runs as it is,
 # with the corner's parameters repeated last so that they win over its own.
-set header [slurp $env(SIGNOFF_HEADER)]
+set header [pool::slurp $env(SIGNOFF_HEADER)]
 set corner_params [join [regexp -all -inline -line {^\.param .*$} $header] \n]
 
 set folder_cap [file join $env(SIGNOFF_DIR) capacitance]
 set folder_sa  [file join $env(SIGNOFF_DIR) strongarm]
 file mkdir $folder_cap $folder_sa
 
-spill [file join $folder_cap deck.sp] [string map [list @HEADER@ $env(SIGNOFF_HEADER) \
-    @NETLIST@ $env(SIGNOFF_NETLIST) @STDCELLS@ $stdcells] [slurp [file join $root bench noise_ktc.sp]]]
+pool::spill [file join $folder_cap deck.sp] [string map [list @HEADER@ $env(SIGNOFF_HEADER) \
+    @NETLIST@ $env(SIGNOFF_NETLIST) @STDCELLS@ $stdcells] [pool::slurp [file join $root bench noise_ktc.sp]]]
 
 # The StrongARM deck's offset search is left out here: it is 72 transients
 # and bears on no noise figure.
-set lines [split [slurp [file join $root bench sacmp.sp]] \n]
+set lines [split [pool::slurp [file join $root bench sacmp.sp]] \n]
 set body [join [lrange $lines 1 end] \n]
 regsub -line {^\.end\s*$} $body "" body
 set rule {\* -{72}\n}
@@ -60,7 +47,7 @@ if {![regsub "${rule}\\* offset with the latch\n${rule}.*?(?=${rule}\\* noise es
     puts stderr "noise: the StrongARM deck has no offset section to leave out"
     exit 2
 }
-spill [file join $folder_sa deck.sp] "[lindex $lines 0]\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n$body\n$corner_params\n.end\n"
+pool::spill [file join $folder_sa deck.sp] "[lindex $lines 0]\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n$body\n$corner_params\n.end\n"
 
 # ------------------------------------------------------------------------
 # runs, side by side, one thread each
@@ -70,7 +57,7 @@ set failed 0
 foreach folder [list $folder_cap $folder_sa] {
     set problem [dict get $status $folder]
     if {$problem eq "ok"} {
-        set problem [pool::log_error [slurp [file join $folder run.log]]]
+        set problem [pool::log_error [pool::slurp [file join $folder run.log]]]
     }
     if {$problem ne ""} {
         puts stderr "noise: $folder: $problem"
@@ -84,8 +71,8 @@ if {$failed} {
 # ------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------
-set capacitance [measure::measures [slurp [file join $folder_cap run.log]] {cs_ff gain_a}]
-set strongarm   [measure::measures [slurp [file join $folder_sa run.log]] {noise_uv}]
+set capacitance [measure::measures [pool::slurp [file join $folder_cap run.log]] {cs_ff gain_a}]
+set strongarm   [measure::measures [pool::slurp [file join $folder_sa run.log]] {noise_uv}]
 
 set gain      [dict get $capacitance gain_a]
 set cs        [expr {[dict get $capacitance cs_ff] * 1e-15}]

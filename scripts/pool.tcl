@@ -75,4 +75,18 @@ proc pool::log_error {text} {
     return ""
 }
 
+# Whole text of a file, and a file written from a text.
+proc pool::slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc pool::spill {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
 package provide pool 1.0
