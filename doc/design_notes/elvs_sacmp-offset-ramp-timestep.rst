@@ -11,7 +11,7 @@ elvs_sacmp: offset ramp stops in the clock buffer
 The offset ramp testbench (``sacmp_offset``) stopped with 'timestep too small' on the internal
 node of its kit clock buffer (xbclk.net1) in 10 of 30 mismatch samples at tt and 14 of 30 at
 fast_hot, with clock edges of 200 ps and a largest step of 0.5 ns. The nominal run at tt went
-through, and with the first largest step of 1 ns it stopped as well.
+through at 0.5 ns, and had stopped the same way at 1 ns.
 
 2 Cause
 -------
