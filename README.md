@@ -159,4 +159,6 @@ the 1 ns step and the frame time is not cut (listed in `signoff/pending`).
 read-only copy of the shared folder beside it. `signoff run signoff/elvs_dac_array.toml` took
 about 30 s, and `signoff run signoff/elvsarcolumn.toml` spent 1757 s on its spec check and 42 s
 on its planted fault. This is just over the 30 minutes aimed at, because the column at three
-corners needs about 11,500 core-seconds at the 1 ns step.
+corners needs about 11,500 core-seconds at the 1 ns step. A second run on a clean clone of
+commit 56c1fc1, which changes only documents, the pending list and a file helper of the command
+benches, took 1684 s with the same figures and verdicts.
