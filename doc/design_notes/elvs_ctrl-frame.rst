@@ -122,7 +122,7 @@ At edge 29 the raw code is formed from k and the SAR result s (0 to 511):
     code = clamp(raw - offset, 0, 2047)
 
 In the offset frame s is the conversion of vref0 in window 3, whose ideal raw code is 448.
-That frame loads offset = raw - 448 into a signed 10-bit register (range -256 to 255) and puts
+That frame loads offset = raw - 448 into a signed 10-bit register (range -512 to 511) and puts
 clamp(raw, 0, 2047) on the code pins with valid low, so a tester can read the offset. The
 offset is kept until the next reset.
 

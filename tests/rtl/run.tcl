@@ -2,9 +2,10 @@
 # ------------------------------------------------------------------------
 # run.tcl   build and run the control testbenches
 # ------------------------------------------------------------------------
-# Usage: tclsh tests/rtl/run.tcl [cosim | reset]
+# Usage: tclsh tests/rtl/run.tcl [cosim | reset [model]]
 # With cosim only the d_cosim image and its model line are built; with
-# reset only the reset test runs.
+# reset only the reset test runs, and with reset model the reset test and
+# the column bench around the real-number model.
 
 set root  [file normalize [file join [file dirname [info script]] .. ..]]
 set build [file join $root build rtl]
@@ -12,7 +13,8 @@ set rtl   [file join $root rtl elvs_ctrl.sv]
 file mkdir $build
 
 proc compile {image args} {
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$args 2>@1} message]} {
+    global root
+    if {[catch {exec iverilog -g2012 -Wall -I$root -o $image {*}$args 2>@1} message]} {
         puts $message
         return 0
     }
@@ -22,8 +24,8 @@ proc compile {image args} {
 
 # Runs one bench and returns its figure, or -1 when the figure is missing.
 # A bench that finds failures also exits non-zero.
-proc simulate {image figure} {
-    set failed [catch {exec vvp -n $image 2>@1} output]
+proc simulate {image figure args} {
+    set failed [catch {exec vvp -n $image {*}$args 2>@1} output]
     puts $output
     if {![regexp -line "^$figure = (\\d+)\$" $output -> value]} {
         return -1
@@ -56,26 +58,84 @@ close $model
 if {[lindex $argv 0] eq "cosim"} { exit 0 }
 
 # ------------------------------------------------------------------------
+# nominal model parameters
+# ------------------------------------------------------------------------
+# The design's nominal values, for a logic bench whose expected codes are exact.
+# Cs of 32 units and the DAC of 31 MSB units plus the LSB side, one unit
+# through the bridge, share x: bit i weighs 2^i / 1024 there, and Cs and
+# the whole DAC 1/2 each.
+proc write_params {path} {
+    set values [dict create sample_ws 0.5 sample_inj_v 0 sample_ktc_v 0 sa_offset_v 0 sa_noise_v 0]
+    foreach index {0 1 2} level {0.205 0.6 0.995} {
+        dict set values ss_trip_vin$index $level
+        dict set values ss_trip_err$index 0
+    }
+    for {set window 0} {$window < 16} {incr window} {
+        dict set values mux_vrl_err_w$window 0
+        dict set values mux_vrh_err_w$window 0
+    }
+
+    # Every trim code gets the weights of the design code 3, the only one
+    # the column bench drives.
+    for {set trim 0} {$trim < 8} {incr trim} {
+        for {set bit 0} {$bit < 9} {incr bit} {
+            dict set values dac_w${bit}_t$trim [expr {(1 << $bit) / 1024.0}]
+        }
+        dict set values dac_wtot_t$trim 0.5
+    }
+
+    set text "# nominal values of the design for the logic bench, so that the expected codes are exact\n"
+    foreach name [lsort [dict keys $values]] {
+        append text [format "%-20s %.9e\n" $name [dict get $values $name]]
+    }
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+# ------------------------------------------------------------------------
 # benches
 # ------------------------------------------------------------------------
 set benches {
     elvs_ctrl_tb       failures
     elvs_ctrl_reset_tb reset_unknown_outputs
+    elvs_column_tb     failures
 }
 
-if {[lindex $argv 0] eq "reset"} {
-    set benches {elvs_ctrl_reset_tb reset_unknown_outputs}
+switch -- $argv {
+    "" {}
+    reset {
+        set benches {elvs_ctrl_reset_tb reset_unknown_outputs}
+    }
+    "reset model" {
+        set benches {
+            elvs_ctrl_reset_tb reset_unknown_outputs
+            elvs_column_tb     failures
+        }
+    }
+    default {
+        puts "usage: tclsh tests/rtl/run.tcl \[cosim | reset \[model\]\]"
+        exit 1
+    }
 }
 
 set status 0
 foreach {bench figure} $benches {
-    set image [file join $build $bench.vvp]
-    set value -1
-    if {[compile $image [file join $root tests rtl $bench.sv] $rtl]} {
+    set image  [file join $build $bench.vvp]
+    set source [file join $root tests rtl $bench.sv]
+    set value  -1
+    if {$bench eq "elvs_column_tb"} {
+        set params [file join $build elvs_column_params.txt]
+        write_params $params
+        set models [lsort [glob -nocomplain [file join $root model *.sv]]]
+        if {[compile $image -s $bench {*}$models $source $rtl]} {
+            set value [simulate $image $figure +params=$params +noise=0 +seed=1]
+        }
+    } elseif {[compile $image $source $rtl]} {
         set value [simulate $image $figure]
     }
     if {$value < 0} {
-        puts "$bench did not finish"
+        puts "$bench did not finish or printed no $figure"
         set status 1
     } elseif {$value > 0} {
         set status 1
