@@ -9,7 +9,7 @@ XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 # xschem wants a user folder; a private one keeps the build independent of HOME
 XHOME    := $(CURDIR)/build/home
 
-.PHONY: all netlists rtl layout column test test-tcl test-rtl signoff sim clean
+.PHONY: all netlists rtl layout column test test-tcl test-rtl test-trim signoff sim datasheet clean
 
 all: netlists rtl layout
 
@@ -52,13 +52,16 @@ build/rtl/elvs_ctrl.vvp build/rtl/elvs_ctrl_logic.spice &: rtl/elvs_ctrl.sv test
 column: all
 	signoff sim $(CONFIG) column --corner tt
 
-test: all test-tcl test-rtl
+test: all test-tcl test-rtl test-trim
 
 test-tcl:
 	tclsh tests/run.tcl
 
 test-rtl:
 	tclsh tests/rtl/run.tcl
+
+test-trim:
+	python3 -m unittest discover -s tests/trim -v
 
 # ------------------------------------------------------------------------
 # sign-off
@@ -70,6 +73,12 @@ signoff: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# datasheet tables from the reports of the last sign-off run, and its plots
+# from the model and trim benches run with make sim
+datasheet:
+	tclsh doc/rows.tcl -run "$(RUN)"
+	tclsh doc/plots/plots.tcl
 
 clean:
 	rm -rf build spec
