@@ -6,6 +6,8 @@ package require Tcl 8.6
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts pool.tcl]
+source [file join $root scripts params.tcl]
+source [file join $root scripts model.tcl]
 
 # ------------------------------------------------------------------------
 # settings
@@ -16,6 +18,7 @@ if {[info exists env(ELVS_WORKERS)]} {
     set workers $env(ELVS_WORKERS)
 }
 set frames_per_run 4
+set trim_code      3
 set lsb      [expr {0.8 / 2048}]
 set template [file join $root bench column_frame.sp]
 set cases    [file join $root tests cases column_inputs.txt]
@@ -29,7 +32,7 @@ if {![file exists $image]} {
     exit 2
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "column: $name is not set"
         exit 2
@@ -249,7 +252,11 @@ foreach group $groups {
 # ------------------------------------------------------------------------
 # simulation
 # ------------------------------------------------------------------------
+# The model's block parameters of this corner run beside the frames.
+set params_folder [file join $env(SIGNOFF_DIR) params]
+params::prepare $root $params_folder
 set order [lmap run [lsort -integer -decreasing -index 3 $runs] {lindex $run 0}]
+set order [linsert $order 0 [list $params_folder params.sp]]
 set status [pool::run $order frame.sp $workers]
 
 # ------------------------------------------------------------------------
@@ -366,3 +373,39 @@ puts [format "power_uw = %.3f" [expr {[tcl::mathfunc::max {*}$powers] * 1e6}]]
 puts [format "offset_frame_code_min = %d" [tcl::mathfunc::min {*}$offsets]]
 puts [format "offset_frame_code_max = %d" [tcl::mathfunc::max {*}$offsets]]
 puts [format "frame_cpu_s = %.1f" [tcl::mathfunc::max {*}$seconds]]
+
+# ------------------------------------------------------------------------
+# real-number model on the static inputs
+# ------------------------------------------------------------------------
+# Noise is off, so the model's codes compare with the noiseless transistors.
+# The trim code is the deck's. A model that fails leaves model_err_lsb out,
+# which fails its row, and keeps the transistor figures above.
+if {[catch {
+    set found [params::collect $params_folder [dict get $status $params_folder] \
+        [expr {$env(SIGNOFF_TEMP) + 273.15}]]
+    set params [file join $env(SIGNOFF_DIR) params.txt]
+    params::write $found $params
+    set model_folder [file join $env(SIGNOFF_DIR) model]
+    set model_image [model::build $root $model_folder]
+    set inputs [lmap pair $static {lindex $pair 0}]
+    set converted [lsearch -all -inline -index 0 \
+        [model::run $model_image $model_folder static [model::static_stimulus $trim_code $inputs] $params 0 1] convert]
+    if {[llength $converted] != [llength $static]} {
+        error "[llength $converted] model codes for [llength $static] inputs"
+    }
+} message]} {
+    puts stderr "column: model: $message"
+    puts stderr "column: model_err_lsb not printed"
+    exit 0
+}
+
+set worst 0
+set table "input_V,code,model_code\n"
+foreach pair $static frame $converted {
+    lassign $pair input code
+    set model_code [lindex $frame 3]
+    set worst [expr {max($worst, abs($model_code - $code))}]
+    append table "$input,$code,$model_code\n"
+}
+pool::spill [file join $env(SIGNOFF_DIR) model_codes.csv] $table
+puts "model_err_lsb = $worst"

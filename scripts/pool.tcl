@@ -13,9 +13,10 @@ namespace eval pool {
 }
 
 # Runs "ngspice -b DECK" in each folder, at most workers at once, and
-# returns a dict of folder to "ok" or the failure. env(ROOT) is set to the
-# folder for each run. The shell's times, whose second line is the CPU
-# time of ngspice, go to cpu.log.
+# returns a dict of folder to "ok" or the failure. An entry may name its
+# own deck as {folder deck}. env(ROOT) is set to the folder for each run.
+# The shell's times, whose second line is the CPU time of ngspice, go to
+# cpu.log.
 proc pool::run {folders deck workers} {
     variable pending $folders
     variable running 0
@@ -37,9 +38,12 @@ proc pool::start {} {
     variable workers
     variable deck
     while {$running < $workers && [llength $pending] > 0} {
-        set folder [lindex $pending 0]
+        lassign [lindex $pending 0] folder own
         set pending [lrange $pending 1 end]
-        set pipe [open "|sh -c {cd '$folder' || exit 2; ROOT='$folder' ngspice -b '$deck' > run.log 2>&1; status=\$?; times > cpu.log; exit \$status}" r]
+        if {$own eq ""} {
+            set own $deck
+        }
+        set pipe [open "|sh -c {cd '$folder' || exit 2; ROOT='$folder' ngspice -b '$own' > run.log 2>&1; status=\$?; times > cpu.log; exit \$status}" r]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list pool::finish $pipe $folder]
         incr running
