@@ -76,7 +76,9 @@ in ``signoff/pending`` until it exists.
      - Planted faults on column rows would take about 265 core-minutes in CI.
      - misses the CI aim
      - circuit faults aim at block-bench rows; frame time measured on the first working column
-     - frame time and CI wall time recorded in the README with their runs
+     - frame time and CI wall time recorded in the README with their runs; the block
+       parameters of a run come from one deck, and the planted model fault is aimed at the trim
+       row and the logic fault at the logic bench
    * - R9
      - The coarse-side and SAR-side budgets exceeded their totals once the divider and the
        latch offset were counted.
@@ -150,7 +152,8 @@ below. A run named as pending is listed in ``signoff/pending`` until it exists.
      - misses a limit
      - the model gets a noise switch, off for the agreement with the transistors and for static
        DNL, on for the trim procedure's readings
-     - row model_agreement at every corner (pending with the model)
+     - row model_agreement at every corner, where the column testbench runs the model with
+       noise off on its own static inputs; the model bench takes static DNL with noise off
    * - R13
      - Drawn capacitance from x to l adds to the bridge (0.21 LSB of boundary step per fF), and
        the schematic's 15 fF wire load on l disappears. About 8 fF of x-to-l coupling pushes the
@@ -167,7 +170,8 @@ below. A run named as pending is listed in ``signoff/pending`` until it exists.
      - risks the trim row
      - inputs about 4 LSB either side of the boundary's estimate, the offset averaged over
        several reset frames, and the code picked by the difference nearest the input spacing
-     - the trim procedure's tests and the trim row (both pending with the procedure)
+     - the trim procedure's tests (a known answer, both orders of unequal candidates, missing
+       and garbled readings) and the trim row over 10 samples at tt
    * - R15
      - Ten-sample model and trim benches that redo every block simulation per sample, a
        bisection offset search and a model fault that reruns a ten-sample row would push CI to
@@ -175,4 +179,6 @@ below. A run named as pending is listed in ``signoff/pending`` until it exists.
      - misses the CI aim
      - one deck per run for the block parameters, offsets from one slow input ramp, faults aimed
        at the shortest row, and the column's frame time cut where ngspice spends it
-     - frame time and CI wall time recorded in the README with their runs
+     - frame time and CI wall time recorded in the README with their runs; the block
+       parameters of a run come from one deck, and the planted model fault is aimed at the trim
+       row and the logic fault at the logic bench
