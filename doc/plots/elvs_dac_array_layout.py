@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------------
 # elvs_dac_array_layout.py   layout plot of the drawn array
 # ------------------------------------------------------------------------
-# Made with, from the project root after make layout:
-#   $PYTHON_EXE doc/plots/elvs_dac_array_layout.py
 # Magic's own PNM plot draws nothing without a display, so KLayout's
 # Python module renders the GDS instead.
+import sys
+
 import klayout.lay as lay
 
-GDS = "build/layout/elvs_dac_array.gds"
-PNG = "doc/plots/elvs_dac_array_layout.png"
+GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/elvs_dac_array.gds"
+PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/elvs_dac_array_layout.png"
 
 # GDS layer: fill colour
 COLOURS = {

@@ -28,6 +28,13 @@ runs inside ngspice through d_cosim and Icarus (`spice/elvs_ctrl_cosim.spice`). 
 line enters an analog cell through a kit buffer on vdda, and every comparator output leaves
 through one on vddd.
 
+The real-number model in `model/` has one SystemVerilog module per cell, wired as elvs_column
+around the unchanged elvs_ctrl in Icarus. Its parameters come from one deck of block
+testbenches (`bench/params.sp`), which every bench that runs the model simulates at its own
+corner and mismatch sample. The production tester's trim procedure is `trim/elvs_trim.py`, and
+the elvsarcolumn datasheet gives the pins, the frame, every row with its figures, the trim
+procedure and the layout.
+
 ## 2 Pins
 
 The macro has the pins below. vdda supplies the analog cells and their control drivers, vddd the
@@ -123,7 +130,10 @@ come with the machine image.
 | xschem | netlists of the leaf cells |
 | Magic | the layout script of elvs_dac_array, and extraction and LVS through signoff |
 | KLayout, Netgen | DRC and LVS through signoff; KLayout's Python module for the layout plot |
-| Icarus Verilog 13 | the control logic, its testbenches and its co-simulation image |
+| Icarus Verilog 13 | the control logic, its testbenches, its co-simulation image and the real-number model |
+| Yosys, OpenROAD | elvs_ctrl through the kit's stock OpenROAD flow (`flow/elvs_ctrl.tcl`) |
+| Python 3 | the production trim procedure `trim/elvs_trim.py` and its tests |
+| gnuplot | the datasheet's plots |
 | Tcl 8.6 with tcllib | the benches' command scripts and the tests |
 | IHP SG13G2 PDK | under `$PDK_ROOT` |
 
@@ -137,9 +147,15 @@ Convert the static inputs on the transistor column at typical and print their co
 
     make column
 
-Run the tests (Tcl measurement tests, RTL testbench and reset test):
+Run the tests (Tcl measurement tests, RTL testbenches around an ideal converter and around the
+real-number model, the reset test, and the trim procedure's tests):
 
     make test
+
+Write the datasheet's tables from the reports of the last `signoff run`, and its plots from the
+model and trim benches run with `make sim BENCH=model` and `make sim BENCH=trim`:
+
+    make datasheet RUN="description of the run"
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` installs
 what it needs, runs the tests and then the sign-off, as CI does. The runs too long for CI are
