@@ -102,12 +102,17 @@ set benches {
     elvs_column_tb     failures
 }
 
+# Under sign-off a bench that prints its figure exits 0, so that its row
+# judges the figure; make test fails on any failure.
+set judged 0
 switch -- $argv {
     "" {}
     reset {
+        set judged 1
         set benches {elvs_ctrl_reset_tb reset_unknown_outputs}
     }
     "reset model" {
+        set judged 1
         set benches {
             elvs_ctrl_reset_tb reset_unknown_outputs
             elvs_column_tb     failures
@@ -137,7 +142,7 @@ foreach {bench figure} $benches {
     if {$value < 0} {
         puts "$bench did not finish or printed no $figure"
         set status 1
-    } elseif {$value > 0} {
+    } elseif {$value > 0 && !$judged} {
         set status 1
     }
 }
