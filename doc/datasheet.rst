@@ -259,10 +259,10 @@ noise rows are estimates and not simulated noise. Stretch rows are printed and g
 .. figure:: plots/transfer.png
    :width: 640
 
-   Transfer curve against the ideal line. Real-number model at tt with no mismatch and noise
-   off, trim code 3 as picked by the procedure, input ramp from 0.19 to 1.01 V in steps of
-   1/8 LSB (``signoff sim signoff/elvsarcolumn.toml model --corner tt --samples 0``, block
-   parameters from the schematic cells and the extracted array).
+   Transfer curve against the ideal line. Real-number model at tt in mismatch sample 1 with
+   noise off, trim code 3 as picked by the procedure, input ramp from 0.19 to 1.01 V in steps
+   of 1/8 LSB (model bench of ``signoff run signoff/elvsarcolumn.toml`` in the clean-clone CI
+   run of section 4.3, block parameters from the schematic cells and the extracted array).
 
 .. figure:: plots/linearity.png
    :width: 640
@@ -411,15 +411,16 @@ exits with status 1 and picks no code. The faults are listed below.
 
 The trim bench feeds the procedure codes from the real-number model with its noise on, and
 takes the boundary step of each trim code from the DAC weights that block simulations print.
-The curve below is the result at tt without mismatch.
+The curve below is the result at tt in mismatch sample 1.
 
 .. figure:: plots/trim_step.png
    :width: 640
 
-   Boundary step against trim code (``signoff sim signoff/elvsarcolumn.toml trim --corner tt
-   --samples 0``, DAC weights from block simulations of the extracted array with schematic
-   switches, trim code picked from model codes). The shaded band is the trim limit of
-   0.5 LSB about 1 LSB. The procedure picked code 3, whose step is 0.991 LSB.
+   Boundary step against trim code (trim bench of ``signoff run signoff/elvsarcolumn.toml``
+   in the clean-clone CI run of section 4.3, tt, mismatch sample 1, DAC weights from block
+   simulations of the extracted array with schematic switches, trim code picked from model
+   codes). The shaded band is the trim limit of 0.5 LSB about 1 LSB. The procedure picked
+   code 3, whose step is 1.020 LSB.
 
 6 Layout
 --------
