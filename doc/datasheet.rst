@@ -253,6 +253,12 @@ noise rows are estimates and not simulated noise. Stretch rows are printed and g
 
 .. include:: rows.rst
 
+Every row of the table was met in that run. Its SIGNOFF FAIL comes from the fault check alone.
+The planted correction-constant fault made the logic bench print 2 failures, but the testbench
+then stopped with $fatal, which the sign-off reads as a crash. The testbenches now end with
+$finish, and the logic bench run on the faulted copy reads the row as missed (2 failures) and
+on the clean tree as met. A whole CI run after that change was not made.
+
 4.4 Curves
 ~~~~~~~~~~
 

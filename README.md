@@ -60,12 +60,12 @@ or its schematic. Rows that are not met, and parts not yet built, are listed in
 `signoff/pending`. Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of
 the simulated capacitances, because ngspice devices are silent in transient.
 
-The figures in the table come from `.ci/run` on a clean clone of commit 71cc400 with an empty
-HOME (`signoff run signoff/elvsarcolumn.toml`, SIGNOFF OPEN with only the rows of the model, the
-trim procedure, the logic bench and the flow open), on the extracted elvs_dac_array. The other
-five cells are schematics with estimated wire loads, so signoff labels the rows as met on the
-schematic. The noise stretch row is missed at fast_hot (0.995 LSB), and the power stretch row is
-met.
+The figures in the table come from `.ci/run` on a clean clone of commit 4568c88 with an empty
+HOME (`signoff run signoff/elvsarcolumn.toml`, every row met; SIGNOFF FAIL on the fault check alone, see below), on the extracted elvs_dac_array. The
+other five cells are schematics with estimated wire loads, so signoff labels the rows as met on
+the schematic. The model rows run the real-number model with block parameters that the same
+bench simulated at the same corner and sample. The noise stretch row is missed at fast_hot
+(0.995 LSB), and the power stretch row is met.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -73,12 +73,31 @@ met.
 | code change with the ramp 40 mV high or low (LSB) | 1 | 0 | 0 | 1 |
 | code change after a reset asserted mid-frame (LSB) | no row | 0 | 0 | 0 |
 | vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.931 | 0.484 | 3.373 |
+| model against transistors, 12 static codes (LSB) | 2 | 1 | 1 | 1 |
 | input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.757 | 0.551 | 0.995 |
 | StrongARM input noise (uV rms) | 400 | 136.9 | 98.1 | 180.8 |
 | auto-zero settling from either rail (mV) | 2 | 0 | 0 | 0 |
 | auto-zero loop phase margin (deg) | 60 min | 91.8 | 96.5 | 91.3 |
+| DNL after trim, model, worst of 10 samples (LSB) | 0.9 | 0.25 | | |
+| missing codes, model, 10 samples | 0 | 0 | | |
+| boundary step error at the picked trim code, 10 samples (LSB) | 0.5 at tt | 0.0454 | | |
+| failures of the logic bench around the model (RTL, Icarus) | 0 | 0 | | |
 | outputs unknown after reset (RTL, Icarus) | 0 | 0 | | |
 | array alone: boundary step error at the best trim code, 10 samples (LSB) | 0.5 at tt | 0.075 | | |
+
+elvs_ctrl goes through the kit's stock OpenROAD flow (`flow/elvs_ctrl.tcl`, the flow bench of
+the same run). It routes with no violation into 574 cells and 9075.6 um2 of sg13g2_stdcell at
+30 % utilisation. With a 5 % derate the worst setup slack is 4.545 ns at the slow Liberty
+corner and the worst hold slack 0.086 ns at the fast one. Its power at 3.2 MHz is 22.0 uW at
+the slow corner and 33.7 uW at the fast one, so the logic takes more than the 0.48 to 3.37 uW of
+the analog column.
+
+The fault check of that run caught the planted array fault (trim row) and the noise fault, but
+not the planted correction-constant fault. The logic bench printed 2 failures, and the
+testbench then stopped with $fatal, which signoff reads as a crash, so the figure was voided.
+The testbenches now end with $finish. `signoff sim signoff/elvsarcolumn.toml logic` then reads
+the row as missed on the faulted copy and as met on the clean tree. A whole CI run on that
+change was not made, so the last clean-clone verdict of elvsarcolumn is still SIGNOFF FAIL.
 
 The schematic column (every cell a schematic, the array without wire loads) gave a static error
 of 0.777 LSB at tt and 0.359 LSB at fast_hot, a ramp-shift change of 1 LSB at both, and 0.932
@@ -88,11 +107,12 @@ set the column testbench back to a 1 ns step (`doc/column_bench.rst`).
 
 The twelve static inputs convert at tt to the codes below (CI run above, extracted). The ideal
 code is (vin - 0.2 V) / 390.625 uV, and the offset frame read 447 at every corner against an
-ideal 448.
+ideal 448. The model row is the real-number model with noise off in the same column bench.
 
 | vin (V) | 0.205 | 0.298 | 0.365 | 0.431 | 0.487 | 0.553 | 0.627 | 0.685 | 0.747 | 0.833 | 0.901 | 0.995 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | code | 15 | 252 | 423 | 591 | 733 | 901 | 1089 | 1237 | 1395 | 1614 | 1787 | 2026 |
+| model | 15 | 252 | 422 | 590 | 733 | 901 | 1089 | 1237 | 1394 | 1613 | 1786 | 2026 |
 | ideal | 12.8 | 250.9 | 422.4 | 591.4 | 734.7 | 903.7 | 1093.1 | 1241.6 | 1400.3 | 1620.5 | 1794.6 | 2035.2 |
 
 The block records are listed below. Their testbenches are run by hand with `make sim
@@ -106,6 +126,7 @@ BENCH=NAME CORNER=CORNER` or by the sweep targets of section 6.
 | `doc/crossings.rst` | every block at the range crossings and with passives against transistors |
 | `doc/mismatch.rst` | coarse trip error, StrongARM offset, trim coverage and the column over fixed seeds |
 | `doc/design_review.rst` | the plan's review findings and what covers each |
+| `doc/datasheet.rst` | the datasheet: pins, frame, every row at every corner, the trim procedure for the tester, the layout and the logic |
 
 ## 4 Layout
 
@@ -165,16 +186,17 @@ samples at every corner, and the column at tt over three seeds).
 
 ## 7 Run time
 
-One frame of the column takes 137.5 s of CPU time at tt (frame_cpu_s of the CI run above, the
-user and system time of ngspice divided by the frames of a run), with a largest step of 1 ns.
-A largest step of 50 ns with clock edges of 100 ps cut it by about 40 % at tt, but that setting,
-and steps of 20 and 10 ns, stopped with 'timestep too small' at slow_cold, so the column keeps
-the 1 ns step and the frame time is not cut (listed in `signoff/pending`).
+One frame of the column takes 123.1 s of CPU time at tt (frame_cpu_s of the CI run above, the
+user and system time of ngspice divided by the frames of a run, with the machine fully loaded),
+with a largest step of 1 ns. A largest step of 50 ns with clock edges of 100 ps cut it by about
+40 % at tt, but that setting, and steps of 20 and 10 ns, stopped with 'timestep too small' at
+slow_cold, so the column keeps the 1 ns step and the frame time is not cut (listed in
+`signoff/pending`).
 
-`.ci/run` took 1833 s on 8 cores on a clean clone of commit 71cc400 with an empty HOME and a
-read-only copy of the shared folder beside it. `signoff run signoff/elvs_dac_array.toml` took
-about 30 s, and `signoff run signoff/elvsarcolumn.toml` spent 1757 s on its spec check and 42 s
-on its planted fault. This is just over the 30 minutes aimed at, because the column at three
-corners needs about 11,500 core-seconds at the 1 ns step. A second run on a clean clone of
-commit 56c1fc1, which changes only documents, the pending list and a file helper of the command
-benches, took 1684 s with the same figures and verdicts.
+`.ci/run` took 3515 s on 8 cores on a clean clone of commit 4568c88 with an empty HOME and a
+read-only copy of the shared folder beside it. `signoff run signoff/elvsarcolumn.toml` spent
+2315 s on its spec check and 1172 s on its three planted faults. The spec check now also runs
+the block-parameter deck of the model in the column bench at each corner and in the model and
+trim benches over 10 samples each (about 5 min of CPU a run), and the array fault reruns the
+ten-sample trim row. The run before it, on commit 72734cf, took 3228 s with the same figures.
+This is well over the 30 minutes aimed at.
