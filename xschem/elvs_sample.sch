@@ -67,13 +67,3 @@ T {xr replica load, 2 x 2.08 pF} 1200 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=C2[1:0] model=cap_cmim w=37.2e-6 l=37.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -530 0 0 {name=l31 lab=xr}
 C {lab_pin.sym} 1200 -470 0 0 {name=l32 lab=vss}
-T {wire loads} 1400 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -500 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1400 -530 0 0 {name=l33 lab=x}
-C {lab_pin.sym} 1400 -470 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -500 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 -530 0 0 {name=l35 lab=xr}
-C {lab_pin.sym} 1500 -470 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -500 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 -530 0 0 {name=l37 lab=s}
-C {lab_pin.sym} 1600 -470 0 0 {name=l38 lab=vss}
