@@ -28,12 +28,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ------------------------------------------------------------------------
 # layout
 # ------------------------------------------------------------------------
-layout: build/layout/elvs_dac_array.gds
+layout: build/layout/elvs_dac_array.gds build/layout/elvs_dac_switch.gds
 
 build/layout/elvs_dac_array.gds: layout/elvs_dac_array.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	    layout/elvs_dac_array.tcl < /dev/null
+	@test -s $@
+
+build/layout/elvs_dac_switch.gds: layout/elvs_dac_switch.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/elvs_dac_switch.tcl < /dev/null
 	@test -s $@
 
 # ------------------------------------------------------------------------
