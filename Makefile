@@ -28,18 +28,14 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ------------------------------------------------------------------------
 # layout
 # ------------------------------------------------------------------------
-layout: build/layout/elvs_dac_array.gds build/layout/elvs_sample.gds
+DRAWN := elvs_dac_array elvs_dac_switch elvs_sample
 
-build/layout/elvs_dac_array.gds: layout/elvs_dac_array.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	    layout/elvs_dac_array.tcl < /dev/null
-	@test -s $@
-
-build/layout/elvs_sample.gds: layout/elvs_sample.tcl
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	    layout/elvs_sample.tcl < /dev/null
+	    layout/$*.tcl < /dev/null
 	@test -s $@
 
 # ------------------------------------------------------------------------
