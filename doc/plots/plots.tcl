@@ -20,7 +20,7 @@ array set option [list \
     -transfer  [file join $model transfer.csv] \
     -linearity [file join $model linearity.csv] \
     -trim      [file join $root build signoff elvsarcolumn.sim.trim spec trim tt command.log] \
-    -gds       [file join $root build layout elvs_dac_array.gds] \
+    -layout    [file join $root build layout] \
     -out       $here]
 
 if {[llength $argv] % 2} {
@@ -40,11 +40,23 @@ set makers {
     -transfer  {signoff sim signoff/elvsarcolumn.toml model --corner tt --samples 0}
     -linearity {signoff sim signoff/elvsarcolumn.toml model --corner tt --samples 0}
     -trim      {signoff sim signoff/elvsarcolumn.toml trim --corner tt --samples 0}
-    -gds       {make layout}
 }
 foreach {name maker} $makers {
     if {![file isfile $option($name)]} {
         fail "$option($name) is missing ($name); it is made by: $maker"
+    }
+}
+
+# drawn cells and the layers shown
+set drawn {
+    elvs_dac_array  {Metal3 Metal4 Metal5 MIM TopMetal1 TopMetal2}
+    elvs_dac_switch {Activ GatPoly Metal1 Metal2 Metal3 Metal4}
+    elvs_sample     {Activ GatPoly Metal1 Metal2 Metal3 Metal5 MIM TopMetal1}
+}
+foreach {cell layers} $drawn {
+    set gds [file join $option(-layout) $cell.gds]
+    if {![file isfile $gds]} {
+        fail "$gds is missing (-layout); it is made by: make layout"
     }
 }
 
@@ -111,8 +123,10 @@ try {
     foreach {script input} [list transfer $option(-transfer) linearity $option(-linearity) trim_step $steps_path] {
         draw [list {*}$gnuplot -c [file join $here $script.gp] $input [file join $option(-out) $script.png]]
     }
-    draw [list $python [file join $here elvs_dac_array_layout.py] $option(-gds) \
-        [file join $option(-out) elvs_dac_array_layout.png]]
+    foreach {cell layers} $drawn {
+        draw [list $python [file join $here layout.py] [file join $option(-layout) $cell.gds] \
+            [file join $option(-out) ${cell}_layout.png] {*}$layers]
+    }
 } finally {
     file delete $steps_path
 }
@@ -120,7 +134,7 @@ try {
 # ------------------------------------------------------------------------
 # report
 # ------------------------------------------------------------------------
-foreach name {transfer linearity trim_step elvs_dac_array_layout} {
+foreach name {transfer linearity trim_step elvs_dac_array_layout elvs_dac_switch_layout elvs_sample_layout} {
     set png [file join $option(-out) $name.png]
     puts [format "%-26s %6.1f kB" [file tail $png] [expr {[file size $png] / 1024.0}]]
 }
