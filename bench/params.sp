@@ -70,11 +70,15 @@ vcrmp cramp_src 0 pwl 0 0.2 {3.5*tck+0.5n} 0.2 {3.5*tck+0.5n+0.85/0.16e6} 1.05
 * The operating point would leave the NOR latch metastable.
 .ic v(wsap)=0
 
+* With the switches and the sampling cell extracted, the operating point
+* failed in some mismatch samples, so the run starts from zero (uic). The
+* first 300 ns hold x in reset and settle the taps before any reading.
+
 .control
 set numdgt = 10
 save v(wx) v(wxr) v(tvrl) v(tvrh) v(cramp_src) @COARSE_SAVE@
 + v(vdda)
-tran 2n @STOP@
+tran 2n @STOP@ uic
 if time[length(time) - 1] lt @STOP@ - 1n
   echo "error: the transient stopped early"
   quit 1
