@@ -24,8 +24,9 @@ The window reaches 75 mV past each side of its bin, so a coarse decision that is
 the offset that is subtracted from every later code. The bridge capacitor of the DAC is
 trimmed through three pins by a procedure on the production tester.
 
-The macro contains the cells below. The leaf cells are xschem schematics, elvs_dac_array is
-also drawn and extracted, and the conversion control is one SystemVerilog block.
+The macro contains the cells below. The leaf cells are xschem schematics, elvs_dac_array,
+elvs_dac_switch and elvs_sample are also drawn and extracted, and the conversion control is one
+SystemVerilog block.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +248,8 @@ line through the first and the last static code.
 
 The table is written by doc/rows.tcl from the reports of the sign-off runs. Its source column
 says whether a figure comes from the real-number model, from schematics or from the extracted
-layout. In the column benches every cell is a schematic with estimated wire loads except
-elvs_dac_array, which is its extracted layout. ngspice devices are silent in transient, so the
+layout. In the column benches elvs_dac_array, elvs_dac_switch and elvs_sample are their
+extracted layouts, and the other cells are schematics with estimated wire loads. ngspice devices are silent in transient, so the
 noise rows are estimates and not simulated noise. Stretch rows are printed and gate nothing.
 
 .. include:: rows.rst
@@ -268,7 +269,8 @@ on the clean tree as met. A whole CI run after that change was not made.
    Transfer curve against the ideal line. Real-number model at tt in mismatch sample 1 with
    noise off, trim code 3 as picked by the procedure, input ramp from 0.19 to 1.01 V in steps
    of 1/8 LSB (model bench of ``signoff run signoff/elvsarcolumn.toml`` in the clean-clone CI
-   run of section 4.3, block parameters from the schematic cells and the extracted array).
+   run of section 4.3, block parameters from the extracted DAC and sampling cells and the
+   schematics of the other cells).
 
 .. figure:: plots/linearity.png
    :width: 640
@@ -424,19 +426,39 @@ The curve below is the result at tt in mismatch sample 1.
 
    Boundary step against trim code (trim bench of ``signoff run signoff/elvsarcolumn.toml``
    in the clean-clone CI run of section 4.3, tt, mismatch sample 1, DAC weights from block
-   simulations of the extracted array with schematic switches, trim code picked from model
+   simulations of the extracted array, switches and sampling cell, trim code picked from model
    codes). The shaded band is the trim limit of 0.5 LSB about 1 LSB. The procedure picked
    code 3, whose step is 1.020 LSB.
 
 6 Layout
 --------
 
-elvs_dac_array is drawn in Magic by layout/elvs_dac_array.tcl from the kit's cap_cmim
-generator, and ``make layout`` writes its GDS. The core is 100.0 x 80.0 um, a grid of 10 x 8
-sites of 10 um. The 31 MSB units are placed in pairs point-symmetric about the centre of the
-grid, the 16 units on l form one block at the centre, and a ring of dummy units on vss
-surrounds the array. Placement, wiring and extraction are described in elvs_dac_array,
-sections 1 to 3. The other cells are not drawn.
+Three cells are drawn in Magic, each by its own script in layout/ from the kit's device
+generators, and ``make layout`` writes their GDS. Their extracted netlists replace the
+schematics in every bench of the column and of the array. elvs_sscmp, elvs_mux and elvs_sacmp
+are not drawn and are simulated as schematics with estimated wire loads. The drawn cells are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Cell
+     - Size (um)
+     - Arrangement
+   * - elvs_dac_array
+     - 100.0 x 80.0
+     - 10 x 8 sites of 10 um. The 31 MSB units are placed in pairs point-symmetric about the
+       centre, the 16 units on l form one block at the centre, and a ring of dummy units on vss
+       surrounds the array (elvs_dac_array, sections 1 to 3)
+   * - elvs_dac_switch
+     - 74.5 x 20.6
+     - one slice a bit in a row, NMOS above and PMOS below a channel that holds the vcm, vrh
+       and vrl rails, with p0 .. p8 and t0 .. t2 on the top edge under the array
+   * - elvs_sample
+     - 80.0 x 90.0
+     - Cs as 4 x 8 DAC units on the 10 um pitch, the two xr capacitors beside it, and the
+       switches in a strip along the bottom edge
 
 .. figure:: plots/elvs_dac_array_layout.png
    :width: 640
@@ -444,7 +466,18 @@ sections 1 to 3. The other cells are not drawn.
    elvs_dac_array as drawn by ``make layout``, rendered from its GDS with KLayout. Metal3 to
    TopMetal2 and the MIM layer are shown.
 
-The checks and figures of the drawn array are listed below.
+.. figure:: plots/elvs_dac_switch_layout.png
+   :width: 640
+
+   elvs_dac_switch, rendered the same way. Active, poly and Metal1 to Metal4 are shown.
+
+.. figure:: plots/elvs_sample_layout.png
+   :width: 480
+
+   elvs_sample, rendered the same way. Active, poly, Metal1 to Metal3, Metal5, the MIM layer
+   and TopMetal1 are shown.
+
+The checks and figures of the drawn cells are listed below.
 
 .. include:: array_checks.rst
 

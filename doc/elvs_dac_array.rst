@@ -145,11 +145,12 @@ boundary step at the chosen trim code falls by an estimated 0.14 LSB, and the be
 
 The bridge needs no unit match, so its height was set from the extracted array until the
 boundary step (code 15 to 16, in LSB of the endpoint line through codes 0 and 511) came to
-1 LSB at trim code 3 at tt. The array bench loads the extracted array with elvs_dac_switch and
-elvs_sample as schematics, as the column does, and steps the DAC through codes 0, 15, 16 and
-511 at each trim code. The table gives the step against the trim code at each corner from
+1 LSB at trim code 3 at tt. The bridge was sized with elvs_dac_switch and elvs_sample still
+schematics. The array bench now loads the extracted array with both cells extracted, as the
+column does, and steps the DAC through codes 0, 15, 16 and 511 at each trim code. With the
+drawn loads the step at code 3 fell by 0.006 LSB at tt, and the bridge was left as it was. The table gives the step against the trim code at each corner from
 `signoff sim signoff/elvs_dac_array.toml array --corner CORNER --samples 0` (extracted array,
-no mismatch).
+switches and sampling cell, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -165,32 +166,32 @@ no mismatch).
      - 6
      - 7
    * - tt
-     - 2.521
-     - 1.985
-     - 1.514
-     - 0.980
-     - 0.546
-     - 0.015
-     - -0.452
-     - -0.983
-   * - slow_cold
-     - 2.512
-     - 1.984
-     - 1.516
-     - 0.990
-     - 0.556
-     - 0.033
-     - -0.432
-     - -0.954
-   * - fast_hot
-     - 2.536
-     - 1.990
-     - 1.516
-     - 0.972
+     - 2.513
+     - 1.977
+     - 1.507
+     - 0.974
      - 0.539
-     - -0.003
-     - -0.474
-     - -1.013
+     - 0.007
+     - -0.459
+     - -0.988
+   * - slow_cold
+     - 2.504
+     - 1.977
+     - 1.510
+     - 0.984
+     - 0.549
+     - 0.026
+     - -0.438
+     - -0.959
+   * - fast_hot
+     - 2.527
+     - 1.981
+     - 1.508
+     - 0.965
+     - 0.530
+     - -0.011
+     - -0.481
+     - -1.020
 
 One trim code moves the step by 0.43 to 0.54 LSB, and the eight codes span 3.5 LSB. Over the
 10 mismatch samples of the specification's trim row at tt, the best code is 3 in every sample
@@ -206,7 +207,5 @@ and the bridge was left as it was.
 5 Not covered
 -------------
 
-elvs_dac_switch and elvs_sample are not drawn, so the array bench simulates them as
-schematics, and sign-off reports the trim row as met on the schematic only. The planted layout
-fault (one p4 unit placed as a p5 unit) is caught by LVS. Density and antenna rules were not
+The planted layout fault (one p4 unit placed as a p5 unit) is caught by LVS. Density and antenna rules were not
 run, and no resistance was extracted.

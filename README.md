@@ -22,7 +22,9 @@ subtracts from every later code.
 
 The six leaf cells are xschem schematics in `xschem/`. elvs_dac_array, the MIM units of the
 split DAC, is also drawn common-centroid in Magic by `layout/elvs_dac_array.tcl`, and its
-extracted layout replaces the schematic in every bench of the column. The column
+switches elvs_dac_switch and the sampling cell elvs_sample are drawn by their own scripts in
+`layout/`. The extracted layouts of these three cells replace their schematics in every bench
+of the column. The column
 `spice/elvs_column.spice` joins the cells with the conversion control `rtl/elvs_ctrl.sv`, which
 runs inside ngspice through d_cosim and Icarus (`spice/elvs_ctrl_cosim.spice`). Every control
 line enters an analog cell through a kit buffer on vdda, and every comparator output leaves
@@ -130,14 +132,26 @@ BENCH=NAME CORNER=CORNER` or by the sweep targets of section 6.
 
 ## 4 Layout
 
-elvs_dac_array is drawn by `make layout` into `build/layout/elvs_dac_array.gds`. It is 100.0 x
-80.0 um, 8000 um2 (the LVS figure elvs_dac_array.area_um2 of `signoff run
-signoff/elvs_dac_array.toml`), passes the kit's DRC with no violation and matches its schematic
-in LVS. Its own configuration judges the trim row on the extracted array. The row is met at
-0.075 LSB but stays open, because its load cells (elvs_dac_switch, elvs_sample) are not drawn.
-The plot below is made by `doc/plots/elvs_dac_array_layout.py` with KLayout's Python module.
+`make layout` draws three cells into `build/layout/`. Each passes the kit's DRC with no
+violation and matches its schematic in LVS (`signoff run signoff/elvs_dac_array.toml`, which
+also judges the trim row on the extracted array with the extracted switches and sampling cell
+as its load). The sizes are those of the scripts, and the areas are the LVS figures
+CELL.area_um2 of the same run.
+
+| Cell | Script | Size (um) | Area (um2) |
+|---|---|---|---|
+| elvs_dac_array | `layout/elvs_dac_array.tcl` | 100.0 x 80.0 | 8000 |
+| elvs_dac_switch | `layout/elvs_dac_switch.tcl` | 74.5 x 20.6 | 1534.7 |
+| elvs_sample | `layout/elvs_sample.tcl` | 80.0 x 90.0 | 7200 |
+
+elvs_sscmp, elvs_mux and elvs_sacmp are not drawn. The plots below are made by
+`doc/plots/layout.py` with KLayout's Python module.
 
 ![elvs_dac_array layout](doc/plots/elvs_dac_array_layout.png)
+
+![elvs_dac_switch layout](doc/plots/elvs_dac_switch_layout.png)
+
+![elvs_sample layout](doc/plots/elvs_sample_layout.png)
 
 ## 5 Tools
 
