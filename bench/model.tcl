@@ -63,8 +63,28 @@ proc boundary_step {found code} {
 # ------------------------------------------------------------------------
 # trim procedure on model codes, noise on
 # ------------------------------------------------------------------------
+set steps {}
+for {set code 0} {$code < 8} {incr code} {
+    lappend steps [boundary_step $found $code]
+}
+
+# A part that the procedure refuses leaves the tester untrimmed, so the
+# trim bench counts it with the largest step error of any code. It can
+# then never meet the row, and the sample still gives its figure.
 set folder [file join $env(SIGNOFF_DIR) model]
-if {[catch {model::trim $root $image $folder $params $seed} result]} {
+if {[catch {model::trim $root $image $folder $params $seed} result options]} {
+    if {$mode eq "trim" && [dict get $options -errorcode] eq {ELVS TRIM REFUSED}} {
+        puts stderr "model: trim procedure refused the part: $result"
+        set worst 0
+        foreach step $steps code {0 1 2 3 4 5 6 7} {
+            puts [format "step_code%d = %.4f" $code $step]
+            set worst [expr {max($worst, abs($step - 1))}]
+        }
+        puts "trim_refused = 1"
+        puts [format "boundary_step_err_lsb = %.4f" $worst]
+        puts [format "best_step_err_lsb = %.4f" [lindex [measure::best_trim $steps] 1]]
+        exit 0
+    }
     puts stderr "model: trim procedure: $result"
     exit 1
 }
@@ -73,12 +93,10 @@ puts "trim_code = $trim"
 puts "trim_noise = 1"
 
 if {$mode eq "trim"} {
-    set steps {}
-    for {set code 0} {$code < 8} {incr code} {
-        set step [boundary_step $found $code]
-        lappend steps $step
+    foreach step $steps code {0 1 2 3 4 5 6 7} {
         puts [format "step_code%d = %.4f" $code $step]
     }
+    puts "trim_refused = 0"
     puts [format "boundary_step_err_lsb = %.4f" [expr {abs([lindex $steps $trim] - 1)}]]
     puts [format "best_step_err_lsb = %.4f" [lindex [measure::best_trim $steps] 1]]
     puts [format "input_low_v = %.7f" $low]

@@ -65,7 +65,8 @@ in ``signoff/pending`` until it exists.
      - margin
      - leakage on x and on l of 10 pA or less at fast_hot
      - sacmp bench figure ``ileak_pa``; droop bench on x and l at fast_hot, in windows 0
-       and 6
+       and 6. With the drawn switch cell, l leaks 11.1 pA in window 6 (droop 0.04 LSB),
+       which is listed in signoff/pending
    * - R7
      - A 10 um TG has about 6 kOhm near mid-rail at slow_cold 1.08 V, and node l swings from
        0.14 to 1.03 V with the window.

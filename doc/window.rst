@@ -343,10 +343,23 @@ holds x 73 mV under vcm and window 6 holds it 73 mV over, both for 8.4 us. The b
      - 4.1
      - 6.4
      - 0.04
+   * - drawn, window 0
+     - 7.0
+     - 5.8
+     - 1.6
+     - 0.14
+   * - drawn, window 6
+     - 8.1
+     - 4.0
+     - 11.1
+     - 0.04
 
 The droop figure is the difference of the x and xr drifts, referred to the input. Before
 the changes the bench held window 0 alone, and leak_l_pa is read from the same run's drift
-of l over 1.1 pF.
+of l over 1.1 pF. The rows marked drawn come from the same command run after elvs_dac_switch
+and elvs_sample were drawn, with their extracted layouts and the extracted array. In window 6
+the leakage of l is 11.1 pA, over its budget of 10 pA, while the droop stays at 0.04 LSB
+(design note on the l junction leakage).
 
 6 Column at fast_hot
 --------------------

@@ -61,6 +61,22 @@ proc model::static_stimulus {trim inputs} {
 # ------------------------------------------------------------------------
 # trim procedure on model codes
 # ------------------------------------------------------------------------
+# A refusal of the procedure that a far-off converter causes (inputs out of
+# range, codes too close, too large a shift) is raised with the error code
+# {ELVS TRIM REFUSED}, because the tester would reject such a part. Any
+# other failure of the procedure means the readings were fed wrongly.
+proc model::procedure {python procedure arguments} {
+    if {[catch {exec $python $procedure {*}$arguments} result options]} {
+        foreach refusal {{outside the input range} {lie less than} {LSB, more than}} {
+            if {[string match "elvs_trim: *" $result] && [string first $refusal $result] >= 0} {
+                return -code error -errorcode {ELVS TRIM REFUSED} $result
+            }
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
 # The tester's readings come from the model with noise on: offset frames
 # after reset at the start code, codes at the planned inputs, then every
 # trim code at the placed inputs. A trim step moves the boundary step by
@@ -76,7 +92,7 @@ proc model::trim {root image folder params seed {resets 16} {frames 1024} {start
     set offsets [run $image $folder offsets $stimulus $params 1 $seed]
     set readings [join $offsets \n]
     pool::spill [file join $folder offsets.txt] "$readings\n"
-    set planned [exec $python $procedure inputs --resets $resets [file join $folder offsets.txt]]
+    set planned [procedure $python $procedure [list inputs --resets $resets [file join $folder offsets.txt]]]
     if {![regexp -line {^input_low_v = (\S+)$} $planned -> low] ||
         ![regexp -line {^input_high_v = (\S+)$} $planned -> high]} {
         error "trim procedure printed no inputs: $planned"
@@ -90,8 +106,8 @@ proc model::trim {root image folder params seed {resets 16} {frames 1024} {start
     set placing [lsearch -all -inline -not -index 0 $placing offset]
     set readings "$readings\n[join $placing \n]"
     pool::spill [file join $folder placing.txt] "$readings\n"
-    set placed [exec $python $procedure place --resets $resets --frames $frames --start $start \
-        [file join $folder placing.txt]]
+    set placed [procedure $python $procedure [list place --resets $resets --frames $frames \
+        --start $start [file join $folder placing.txt]]]
     if {![regexp -line {^input_low_v = (\S+)$} $placed -> low] ||
         ![regexp -line {^input_high_v = (\S+)$} $placed -> high]} {
         error "trim procedure placed no inputs: $placed"
@@ -106,8 +122,8 @@ proc model::trim {root image folder params seed {resets 16} {frames 1024} {start
     set converts [run $image $folder readings $stimulus $params 1 [expr {$seed + 2}]]
     set converts [lsearch -all -inline -not -index 0 $converts offset]
     pool::spill [file join $folder readings.txt] "$readings\n[join $converts \n]\n"
-    set picked [exec $python $procedure pick --resets $resets --frames $frames --start $start \
-        [file join $folder readings.txt]]
+    set picked [procedure $python $procedure [list pick --resets $resets --frames $frames \
+        --start $start [file join $folder readings.txt]]]
     if {![regexp -line {^trim_code = (\d+)$} $picked -> code]} {
         error "trim procedure picked no code: $picked"
     }
