@@ -254,11 +254,11 @@ noise rows are estimates and not simulated noise. Stretch rows are printed and g
 
 .. include:: rows.rst
 
-Every row of the table was met in that run. Its SIGNOFF FAIL comes from the fault check alone.
-The planted correction-constant fault made the logic bench print 2 failures, but the testbench
-then stopped with $fatal, which the sign-off reads as a crash. The testbenches now end with
-$finish, and the logic bench run on the faulted copy reads the row as missed (2 failures) and
-on the clean tree as met. A whole CI run after that change was not made.
+Every row of the table was met in that run. Its SIGNOFF OPEN comes from one planted fault
+listed in section 8. The Cs fault planted in the schematic of elvs_sample alone no longer moves
+the noise row, because the column simulates the drawn cell. LVS of the array configuration
+catches the same patch, and the Cs fault drawn into the layout and the schematic together is
+caught by the noise row.
 
 4.4 Curves
 ~~~~~~~~~~
@@ -419,7 +419,10 @@ exits with status 1 and picks no code. The faults are listed below.
 
 The trim bench feeds the procedure codes from the real-number model with its noise on, and
 takes the boundary step of each trim code from the DAC weights that block simulations print.
-The curve below is the result at tt in mismatch sample 1.
+A part that the procedure refuses for its transfer (inputs outside the input range, codes at
+the planned inputs less than 4 apart, or a move of more than 12 LSB) counts with the largest
+step error of its eight codes, because it leaves the tester untrimmed. The curve below is the result at tt in mismatch
+sample 1.
 
 .. figure:: plots/trim_step.png
    :width: 640
@@ -428,7 +431,7 @@ The curve below is the result at tt in mismatch sample 1.
    in the clean-clone CI run of section 4.3, tt, mismatch sample 1, DAC weights from block
    simulations of the extracted array, switches and sampling cell, trim code picked from model
    codes). The shaded band is the trim limit of 0.5 LSB about 1 LSB. The procedure picked
-   code 3, whose step is 1.020 LSB.
+   code 3, whose step is 0.962 LSB.
 
 6 Layout
 --------

@@ -294,7 +294,7 @@ foreach {check words} {drc "DRC, the kit's decks" lvs "LVS against the schematic
         # The extraction names its netlist, a path of the run, which the datasheet leaves out.
         set shown [regsub {\s+in\s+\S+$} [dict get $item text] ""]
         if {$shown ne ""} {
-            lappend texts $shown
+            lappend texts "[dict get $item name]: $shown"
         }
     }
     lappend checks $words [join $texts "; "] [dict get $result status]

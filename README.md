@@ -57,49 +57,50 @@ logic and the comparator output buffers, and vss is common.
 ## 3 Results
 
 The table below holds the figures of the transistor column and its blocks at the three corners.
-Each figure names the run that made it and says whether elvs_dac_array was its extracted layout
-or its schematic. Rows that are not met, and parts not yet built, are listed in
+Each figure names the run that made it and says which cells were extracted layouts and which
+were schematics. Rows that are not met, and parts not yet built, are listed in
 `signoff/pending`. Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of
 the simulated capacitances, because ngspice devices are silent in transient.
 
-The figures in the table come from `.ci/run` on a clean clone of commit 4568c88 with an empty
-HOME (`signoff run signoff/elvsarcolumn.toml`, every row met; SIGNOFF FAIL on the fault check alone, see below), on the extracted elvs_dac_array. The
-other five cells are schematics with estimated wire loads, so signoff labels the rows as met on
-the schematic. The model rows run the real-number model with block parameters that the same
-bench simulated at the same corner and sample. The noise stretch row is missed at fast_hot
-(0.995 LSB), and the power stretch row is met.
+The figures in the table come from `.ci/run` on a clean clone of commit 3b18585 with an empty
+HOME (`signoff run signoff/elvsarcolumn.toml`, every row met). elvs_dac_array, elvs_dac_switch
+and elvs_sample are their extracted layouts in every bench. elvs_sscmp, elvs_mux and elvs_sacmp
+are schematics with estimated wire loads, so signoff labels the rows as met on the schematic.
+The model rows run the real-number model with block parameters that the same bench simulated
+at the same corner and sample. The noise stretch row is missed at fast_hot (0.990 LSB), and the
+power stretch row is met.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.709 | 0.615 | 0.582 |
-| code change with the ramp 40 mV high or low (LSB) | 1 | 0 | 0 | 1 |
+| static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.932 | 1.025 | 0.848 |
+| code change with the ramp 40 mV high or low (LSB) | 1 | 1 | 0 | 1 |
 | code change after a reset asserted mid-frame (LSB) | no row | 0 | 0 | 0 |
-| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.931 | 0.484 | 3.373 |
+| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.936 | 0.484 | 3.381 |
 | model against transistors, 12 static codes (LSB) | 2 | 1 | 1 | 1 |
-| input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.757 | 0.551 | 0.995 |
+| input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.753 | 0.548 | 0.990 |
 | StrongARM input noise (uV rms) | 400 | 136.9 | 98.1 | 180.8 |
 | auto-zero settling from either rail (mV) | 2 | 0 | 0 | 0 |
 | auto-zero loop phase margin (deg) | 60 min | 91.8 | 96.5 | 91.3 |
 | DNL after trim, model, worst of 10 samples (LSB) | 0.9 | 0.25 | | |
 | missing codes, model, 10 samples | 0 | 0 | | |
-| boundary step error at the picked trim code, 10 samples (LSB) | 0.5 at tt | 0.0454 | | |
+| boundary step error at the picked trim code, 10 samples (LSB) | 0.5 at tt | 0.0725 | | |
 | failures of the logic bench around the model (RTL, Icarus) | 0 | 0 | | |
 | outputs unknown after reset (RTL, Icarus) | 0 | 0 | | |
-| array alone: boundary step error at the best trim code, 10 samples (LSB) | 0.5 at tt | 0.075 | | |
+| drawn array with drawn switches and sampling cell: boundary step error at the best trim code, 10 samples (LSB) | 0.5 at tt | 0.0875 | | |
 
 elvs_ctrl goes through the kit's stock OpenROAD flow (`flow/elvs_ctrl.tcl`, the flow bench of
 the same run). It routes with no violation into 574 cells and 9075.6 um2 of sg13g2_stdcell at
 30 % utilisation. With a 5 % derate the worst setup slack is 4.545 ns at the slow Liberty
 corner and the worst hold slack 0.086 ns at the fast one. Its power at 3.2 MHz is 22.0 uW at
-the slow corner and 33.7 uW at the fast one, so the logic takes more than the 0.48 to 3.37 uW of
+the slow corner and 33.7 uW at the fast one, so the logic takes more than the 0.48 to 3.38 uW of
 the analog column.
 
-The fault check of that run caught the planted array fault (trim row) and the noise fault, but
-not the planted correction-constant fault. The logic bench printed 2 failures, and the
-testbench then stopped with $fatal, which signoff reads as a crash, so the figure was voided.
-The testbenches now end with $finish. `signoff sim signoff/elvsarcolumn.toml logic` then reads
-the row as missed on the faulted copy and as met on the clean tree. A whole CI run on that
-change was not made, so the last clean-clone verdict of elvsarcolumn is still SIGNOFF FAIL.
+The fault check of that run caught the planted half-bridge fault of the array (trim row), the
+Cs fault drawn into the sampling cell (noise row) and the correction-constant fault (logic
+bench). The Cs fault planted in the schematic of elvs_sample alone is no longer caught by the
+noise row, because the column simulates the drawn cell. It is listed in `signoff/pending`,
+which makes the verdict SIGNOFF OPEN, and the same patch is caught by LVS in
+`signoff run signoff/elvs_dac_array.toml`, whose verdict is SIGNOFF PASS.
 
 The schematic column (every cell a schematic, the array without wire loads) gave a static error
 of 0.777 LSB at tt and 0.359 LSB at fast_hot, a ramp-shift change of 1 LSB at both, and 0.932
@@ -113,8 +114,8 @@ ideal 448. The model row is the real-number model with noise off in the same col
 
 | vin (V) | 0.205 | 0.298 | 0.365 | 0.431 | 0.487 | 0.553 | 0.627 | 0.685 | 0.747 | 0.833 | 0.901 | 0.995 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 15 | 252 | 423 | 591 | 733 | 901 | 1089 | 1237 | 1395 | 1614 | 1787 | 2026 |
-| model | 15 | 252 | 422 | 590 | 733 | 901 | 1089 | 1237 | 1394 | 1613 | 1786 | 2026 |
+| code | 12 | 251 | 423 | 592 | 735 | 904 | 1094 | 1243 | 1402 | 1622 | 1796 | 2038 |
+| model | 12 | 250 | 422 | 591 | 735 | 904 | 1094 | 1243 | 1402 | 1622 | 1797 | 2038 |
 | ideal | 12.8 | 250.9 | 422.4 | 591.4 | 734.7 | 903.7 | 1093.1 | 1241.6 | 1400.3 | 1620.5 | 1794.6 | 2035.2 |
 
 The block records are listed below. Their testbenches are run by hand with `make sim
@@ -133,10 +134,10 @@ BENCH=NAME CORNER=CORNER` or by the sweep targets of section 6.
 ## 4 Layout
 
 `make layout` draws three cells into `build/layout/`. Each passes the kit's DRC with no
-violation and matches its schematic in LVS (`signoff run signoff/elvs_dac_array.toml`, which
+violation and matches its schematic in LVS (`signoff run signoff/elvs_dac_array.toml` in the CI run of section 3, SIGNOFF PASS), which
 also judges the trim row on the extracted array with the extracted switches and sampling cell
-as its load). The sizes are those of the scripts, and the areas are the LVS figures
-CELL.area_um2 of the same run.
+as its load (0.0875 LSB, worst of 10 samples at tt). The sizes are those of the scripts, and
+the areas are the LVS figures CELL.area_um2 of the same run.
 
 | Cell | Script | Size (um) | Area (um2) |
 |---|---|---|---|
@@ -200,17 +201,16 @@ samples at every corner, and the column at tt over three seeds).
 
 ## 7 Run time
 
-One frame of the column takes 123.1 s of CPU time at tt (frame_cpu_s of the CI run above, the
+One frame of the column takes 114.0 s of CPU time at tt (frame_cpu_s of the CI run above, the
 user and system time of ngspice divided by the frames of a run, with the machine fully loaded),
 with a largest step of 1 ns. A largest step of 50 ns with clock edges of 100 ps cut it by about
 40 % at tt, but that setting, and steps of 20 and 10 ns, stopped with 'timestep too small' at
 slow_cold, so the column keeps the 1 ns step and the frame time is not cut (listed in
 `signoff/pending`).
 
-`.ci/run` took 3515 s on 8 cores on a clean clone of commit 4568c88 with an empty HOME and a
+`.ci/run` took 3225 s on 8 cores on a clean clone of commit 3b18585 with an empty HOME and a
 read-only copy of the shared folder beside it. `signoff run signoff/elvsarcolumn.toml` spent
-2315 s on its spec check and 1172 s on its three planted faults. The spec check now also runs
-the block-parameter deck of the model in the column bench at each corner and in the model and
-trim benches over 10 samples each (about 5 min of CPU a run), and the array fault reruns the
-ten-sample trim row. The run before it, on commit 72734cf, took 3228 s with the same figures.
-This is well over the 30 minutes aimed at.
+2035 s on its spec check and 1156 s on its four planted faults. The spec check runs the
+block-parameter deck of the model in the column bench at each corner and in the model and trim
+benches over 10 samples each (about 5 min of CPU a run), and the array fault reruns the
+ten-sample trim row. This is well over the 30 minutes aimed at.
