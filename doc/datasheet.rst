@@ -372,8 +372,11 @@ status 0.
 5.3 Refusals
 ~~~~~~~~~~~~
 
-On any fault the procedure prints one line that starts with ``elvs_trim:`` on standard error,
-exits with status 1 and picks no code. The faults are listed below.
+On any fault the procedure prints one line that starts with ``elvs_trim:`` on standard error
+and picks no code. It exits with status 3 when the readings are sound but the converter is too
+far off its transfer to be trimmed (the message then starts with ``elvs_trim: part refused:``),
+so the tester rejects the part, and with status 1 on every other fault. The faults are listed
+below.
 
 .. list-table::
    :header-rows: 1

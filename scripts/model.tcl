@@ -61,16 +61,15 @@ proc model::static_stimulus {trim inputs} {
 # ------------------------------------------------------------------------
 # trim procedure on model codes
 # ------------------------------------------------------------------------
-# A refusal of the procedure that a far-off converter causes (inputs out of
-# range, codes too close, too large a shift) is raised with the error code
-# {ELVS TRIM REFUSED}, because the tester would reject such a part. Any
-# other failure of the procedure means the readings were fed wrongly.
+# The procedure exits with status 3 when it refuses a part whose transfer
+# is too far off to trim, which the tester would reject. That is raised
+# with the error code {ELVS TRIM REFUSED}; any other failure means the
+# readings were fed wrongly.
 proc model::procedure {python procedure arguments} {
     if {[catch {exec $python $procedure {*}$arguments} result options]} {
-        foreach refusal {{outside the input range} {lie less than} {LSB, more than}} {
-            if {[string match "elvs_trim: *" $result] && [string first $refusal $result] >= 0} {
-                return -code error -errorcode {ELVS TRIM REFUSED} $result
-            }
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 3} {
+            return -code error -errorcode {ELVS TRIM REFUSED} $result
         }
         return -options $options $result
     }

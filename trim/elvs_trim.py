@@ -47,6 +47,11 @@ class TrimError(Exception):
     pass
 
 
+class Refused(TrimError):
+    """The readings are sound, but the converter is too far off its
+    transfer to be trimmed; the tester rejects the part (exit status 3)."""
+
+
 @dataclass
 class TrimResult:
     code: int
@@ -76,7 +81,7 @@ def plan_inputs(offset_codes):
     low = INPUT_LOW + (boundary - SPAN) * LSB
     high = INPUT_LOW + (boundary + SPAN) * LSB
     if low < INPUT_LOW or high > INPUT_HIGH:
-        raise TrimError(f"offset frame code {mean:.3f} puts the inputs at "
+        raise Refused(f"offset frame code {mean:.3f} puts the inputs at "
                         f"{low:.6f} .. {high:.6f} V, outside the input range")
     return low, high
 
@@ -85,13 +90,13 @@ def place_inputs(boundary, low, high, average_low, average_high):
     """Moves both planned inputs so that their mean code sits on the step
     from boundary - 1 to boundary."""
     if average_high - average_low < SPAN:
-        raise TrimError(f"codes {average_low:.3f} and {average_high:.3f} at "
+        raise Refused(f"codes {average_low:.3f} and {average_high:.3f} at "
                         f"the planned inputs lie less than {SPAN} apart")
     slope = (average_high - average_low) / (high - low)
     middle = (average_low + average_high) / 2
     shift = (boundary - 0.5 - middle) / slope
     if abs(shift) > SHIFT_MAX * LSB:
-        raise TrimError(f"mean code {middle:.3f} at the planned inputs would "
+        raise Refused(f"mean code {middle:.3f} at the planned inputs would "
                         f"move them by {shift / LSB:.1f} LSB, more than "
                         f"{SHIFT_MAX}")
     return (round((low + shift) / VOLTS_STEP) * VOLTS_STEP,
@@ -300,6 +305,9 @@ def main(arguments=None):
             print(f"trim_code = {result.code}")
             for code, difference in enumerate(result.differences):
                 print(f"difference_code{code} = {difference:.4f}")
+    except Refused as error:
+        print(f"elvs_trim: part refused: {error}", file=sys.stderr)
+        return 3
     except TrimError as error:
         print(f"elvs_trim: {error}", file=sys.stderr)
         return 1

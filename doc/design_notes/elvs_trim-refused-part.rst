@@ -25,7 +25,8 @@ readings.
 -----
 
 The three refusals that a far-off converter causes (inputs outside the range, codes at the
-planned inputs less than 4 apart, too large a shift) now reach the trim bench as a refusal.
+planned inputs less than 4 apart, too large a shift) now make the procedure exit with status 3,
+and the trim bench reads that status as a refused part.
 The bench prints trim_refused = 1 and counts the part with the largest step error of its eight
 codes, because a refused part leaves the tester untrimmed. Such a sample can never meet the
 row. Any other message of the procedure still fails the bench. On the half-bridge copy, samples

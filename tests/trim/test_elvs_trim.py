@@ -291,8 +291,20 @@ class CommandLineTest(unittest.TestCase):
                                           + lines[5:]) + "\n")
             run = self.run_script(folder, "pick", str(readings),
                                   "--resets", "4", "--frames", "4")
-            self.assertNotEqual(run.returncode, 0)
+            self.assertEqual(run.returncode, 1)
             self.assertIn("line 6: cannot parse 'offset 453'", run.stderr)
+            self.assertEqual(run.stdout, "")
+
+    def test_part_refused(self):
+        # an offset frame far off ideal puts the inputs out of range
+        with tempfile.TemporaryDirectory() as folder:
+            offsets = Path(folder) / "offsets.txt"
+            offsets.write_text("offset 1900 0\n" * 4)
+            run = self.run_script(folder, "inputs", str(offsets),
+                                  "--resets", "4")
+            self.assertEqual(run.returncode, 3)
+            self.assertIn("elvs_trim: part refused: offset frame code",
+                          run.stderr)
             self.assertEqual(run.stdout, "")
 
 
