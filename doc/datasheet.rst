@@ -249,8 +249,11 @@ line through the first and the last static code.
 The table is written by doc/rows.tcl from the reports of the sign-off runs. Its source column
 says whether a figure comes from the real-number model, from schematics or from the extracted
 layout. In the column benches elvs_dac_array, elvs_dac_switch and elvs_sample are their
-extracted layouts, and the other cells are schematics with estimated wire loads. ngspice devices are silent in transient, so the
-noise rows are estimates and not simulated noise. Stretch rows are printed and gate nothing.
+extracted layouts, and the other cells are schematics with estimated wire loads. The wires
+between the drawn cells are neither drawn nor estimated yet, because the column joins the three
+extracted cells by node name, so every extracted figure lacks the capacitance of those links.
+ngspice devices are silent in transient, so the noise rows are estimates and not simulated
+noise. Stretch rows are printed and gate nothing.
 
 .. include:: rows.rst
 
@@ -443,7 +446,8 @@ Three cells are drawn in Magic, each by its own script in layout/ from the kit's
 generators, and ``make layout`` writes their GDS. Their extracted netlists replace the
 schematics in every bench of the column and of the array. elvs_sscmp, elvs_mux and elvs_sacmp
 are not drawn and are simulated as schematics with estimated wire loads. The drawn cells are
-listed below.
+not yet placed together, so the wires between them are neither drawn nor estimated, and the
+column joins their extracted netlists by node name. The drawn cells are listed below.
 
 .. list-table::
    :header-rows: 1

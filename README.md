@@ -66,6 +66,9 @@ The figures in the table come from `.ci/run` on a clean clone of commit 3b18585 
 HOME (`signoff run signoff/elvsarcolumn.toml`, every row met). elvs_dac_array, elvs_dac_switch
 and elvs_sample are their extracted layouts in every bench. elvs_sscmp, elvs_mux and elvs_sacmp
 are schematics with estimated wire loads, so signoff labels the rows as met on the schematic.
+The wires between the drawn cells are neither drawn nor estimated yet, because the column joins
+the three extracted cells by node name, so the extracted figures lack the capacitance of those
+links.
 The model rows run the real-number model with block parameters that the same bench simulated
 at the same corner and sample. The noise stretch row is missed at fast_hot (0.990 LSB), and the
 power stretch row is met.
