@@ -204,7 +204,102 @@ The bridge height was set on the first placement. The placement was then changed
 each MSB bit's coupling to x (section 2), which lowered the step at code 3 by 0.02 LSB at tt,
 and the bridge was left as it was.
 
-5 Not covered
+5 Steps at the major carries
+----------------------------
+
+The DAC step testbench (dac_step) steps the extracted array, with the extracted switches and
+sampling cell as its load, through every code pair at which the SAR code carries into bit 4 or
+above (15/16, 63/64, 127/128, 191/192, 255/256, 319/320 and 447/448) at trim code 3. The same
+run drives every bit alone between two zero codes, and the step that the real-number model
+would give is the superposition of those bit weights: a carry into bit j steps by bit j less
+every bit below it. Both steps are scaled by their own mean step over the 511 codes. The table
+gives both at each corner from `signoff sim signoff/elvsarcolumn.toml dac_step --corner
+CORNER` on commit 5cf6af8 (extracted array, switches and sampling cell, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Carry
+     - tt
+     - tt model
+     - slow_cold
+     - slow_cold model
+     - fast_hot
+     - fast_hot model
+     - largest difference
+   * - 15/16
+     - 0.9733
+     - 0.9732
+     - 0.9842
+     - 0.9841
+     - 0.9602
+     - 0.9601
+     - 0.0001
+   * - 63/64
+     - 0.9131
+     - 0.9130
+     - 0.9293
+     - 0.9293
+     - 0.8933
+     - 0.8934
+     - 0.0001
+   * - 127/128
+     - 0.9707
+     - 0.9708
+     - 0.9818
+     - 0.9819
+     - 0.9570
+     - 0.9575
+     - 0.0004
+   * - 191/192
+     - 0.9131
+     - 0.9130
+     - 0.9293
+     - 0.9293
+     - 0.8931
+     - 0.8934
+     - 0.0004
+   * - 255/256
+     - 0.9507
+     - 0.9513
+     - 0.9636
+     - 0.9644
+     - 0.9347
+     - 0.9360
+     - 0.0013
+   * - 319/320
+     - 0.9131
+     - 0.9130
+     - 0.9293
+     - 0.9293
+     - 0.8929
+     - 0.8934
+     - 0.0006
+   * - 447/448
+     - 0.9131
+     - 0.9130
+     - 0.9293
+     - 0.9293
+     - 0.8928
+     - 0.8934
+     - 0.0007
+
+Every carry into bit 6 steps by 0.89 to 0.93 LSB, a DNL of -0.07 to -0.11 LSB, and the other
+carries lie closer to 1 LSB. The model's steps follow the transistors' within 0.0013 LSB at
+every carry and corner, so the superposed weights hold at the carries and the model's DNL
+follows the static array there. The four carries into bit 6 differ by under 0.0006 LSB on the
+transistors, so the array's step at 319/320 is no larger than at 191/192 or 447/448.
+
+In a column run outside the project's own cases, which has not been repeated here, an input
+near a coarse boundary whose SAR code in its own window sits one below the carry at 320 read
+1 LSB lower in that window than in both neighbouring windows (SAR codes near 191 and 447) at
+every corner. The static steps above do not explain this, because the three carries
+step alike and by less than 0.11 LSB from 1 LSB. The cause lies in what the static testbench
+leaves out, such as the settling of a SAR cycle, the StrongARM's decision and kickback on x,
+or the window's tap levels, and it has not been found yet.
+
+6 Not covered
 -------------
 
 The planted layout fault (one p4 unit placed as a p5 unit) is caught by LVS. Density and antenna rules were not
