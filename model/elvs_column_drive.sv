@@ -159,12 +159,15 @@ module elvs_column_drive;
 
     // Each step lands LEAD before its point on the slice grid, so a clock
     // edge on the grid sees the ramp's exact value there and the coarse
-    // trip is right to well under 1 mV.
+    // trip is right to well under 1 mV. The logic samples the trip only at
+    // rising edges, so the ramp is moved once a clock, to its value at the
+    // next edge. The slices between edges took half the run time and changed
+    // no code.
     task automatic ramp_rise(input real start);
-        #(SLICE - LEAD);
-        for (int step = 1; step <= RAMP_SLICES; step++) begin
+        #(PERIOD - LEAD);
+        for (int step = SLICES_PER_CLOCK; step <= RAMP_SLICES; step += SLICES_PER_CLOCK) begin
             ramp = start + RAMP_STEP * step / SLICES_PER_CLOCK;
-            if (step < RAMP_SLICES) #(SLICE);
+            if (step < RAMP_SLICES) #(PERIOD);
         end
     endtask
 
@@ -218,7 +221,7 @@ module elvs_column_drive;
         for (int line = 0; line < kinds.size(); line++) begin
             if (kinds[line] == "convert") begin
                 run_frame(shifts[line], line + 1, frame_code, frame_valid);
-                $fdisplay(out, "convert %0d %.7f %0d %0d",
+                $fdisplay(out, "convert %0d %.9f %0d %0d",
                           trim, levels[line], frame_code, frame_valid);
             end else begin
                 if (kinds[line] == "trim") trim = 3'(int'(levels[line]));
