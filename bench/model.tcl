@@ -22,12 +22,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
     }
 }
 
-# The sample's seed also seeds the model's noise, so a rerun repeats.
-set seed 1
+# The sample number also picks the model's noise seeds, so a rerun repeats.
+set sample 0
 if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
-    set seed [expr {$env(SIGNOFF_SEED) + 1}]
+    set sample $env(SIGNOFF_SEED)
 }
-set lsb [expr {0.8 / 2048}]
 
 # ------------------------------------------------------------------------
 # block parameters of this corner and sample
@@ -46,42 +45,28 @@ puts [format "sa_offset_mv = %.4f" [expr {[dict get $found sa_offset_v] * 1e3}]]
 puts [format "sa_noise_uv = %.1f" [expr {[dict get $found sa_noise_v] * 1e6}]]
 puts [format "attenuation = %.4f" [expr {1.0 / [dict get $found sample_ws]}]]
 
-# Boundary step of the array at a trim code, from the weights on x: bit 4
-# against bits 0 to 3, over the mean step of the 511 codes.
-proc boundary_step {found code} {
-    set total 0
-    for {set bit 0} {$bit < 9} {incr bit} {
-        set total [expr {$total + [dict get $found dac_w${bit}_t$code]}]
-    }
-    set step [dict get $found dac_w4_t$code]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set step [expr {$step - [dict get $found dac_w${bit}_t$code]}]
-    }
-    return [expr {$step / ($total / 511.0)}]
-}
-
 # ------------------------------------------------------------------------
 # trim procedure on model codes, noise on
 # ------------------------------------------------------------------------
-set steps {}
-for {set code 0} {$code < 8} {incr code} {
-    lappend steps [boundary_step $found $code]
+if {[catch {
+    set steps [lmap code {0 1 2 3 4 5 6 7} {model::boundary_step $found $code}]
+} message]} {
+    puts stderr "model: boundary step: $message"
+    exit 1
 }
 
 # A part that the procedure refuses leaves the tester untrimmed, so the
 # trim bench counts it with the largest step error of any code. It can
 # then never meet the row, and the sample still gives its figure.
 set folder [file join $env(SIGNOFF_DIR) model]
-if {[catch {model::trim $root $image $folder $params $seed} result options]} {
+if {[catch {model::trim $root $image $folder $params $sample} result options]} {
     if {$mode eq "trim" && [dict get $options -errorcode] eq {ELVS TRIM REFUSED}} {
         puts stderr "model: trim procedure refused the part: $result"
-        set worst 0
         foreach step $steps code {0 1 2 3 4 5 6 7} {
             puts [format "step_code%d = %.4f" $code $step]
-            set worst [expr {max($worst, abs($step - 1))}]
         }
         puts "trim_refused = 1"
-        puts [format "boundary_step_err_lsb = %.4f" $worst]
+        puts [format "boundary_step_err_lsb = %.4f" [model::worst_step_error $steps]]
         puts [format "best_step_err_lsb = %.4f" [lindex [measure::best_trim $steps] 1]]
         exit 0
     }
@@ -105,42 +90,35 @@ if {$mode eq "trim"} {
 }
 
 # ------------------------------------------------------------------------
-# fine ramp at the picked code, noise off
+# transition levels at the picked code, noise off
 # ------------------------------------------------------------------------
-# Eight steps a code from 0.19 to 1.01 V. Static DNL is taken from the
-# noise-free transition levels.
-set step [expr {$lsb / 8}]
-set inputs {}
-for {set index 0} {0.19 + $index * $step <= 1.01} {incr index} {
-    lappend inputs [expr {0.19 + $index * $step}]
-}
+# A ramp of 1 LSB steps from 0.19 to 1.01 V and six rounds of bisection
+# place every transition to within 1/64 LSB.
+set rounds 6
 if {[catch {
-    set frames [model::run $image $folder ramp [model::static_stimulus $trim $inputs] $params 0 $seed]
+    set result [model::linearity [list model::ramp_converter $image $folder $params $trim $sample] \
+        0.19 1.01 $rounds]
 } message]} {
-    puts stderr "model: ramp: $message"
+    puts stderr "model: linearity: $message"
     exit 1
 }
-set converted [lsearch -all -inline -index 0 $frames convert]
-if {[llength $converted] != [llength $inputs]} {
-    puts stderr "model: ramp gave [llength $converted] codes for [llength $inputs] inputs"
-    exit 1
-}
-lassign [model::linearity $converted $step] dnl missing table
 
 set file [open [file join $env(SIGNOFF_DIR) transfer.csv] w]
 puts $file "input_V,code"
-foreach frame $converted {
-    puts $file "[lindex $frame 2],[lindex $frame 3]"
+foreach pair [dict get $result transfer] {
+    puts $file [join $pair ,]
 }
 close $file
 set file [open [file join $env(SIGNOFF_DIR) linearity.csv] w]
 puts $file "code,dnl_lsb,inl_lsb"
-foreach row $table {
+foreach row [dict get $result table] {
     puts $file [format "%d,%.4f,%.4f" {*}$row]
 }
 close $file
 
 puts "ramp_noise = 0"
-puts "ramp_frames = [llength $converted]"
-puts [format "dnl_lsb = %.4f" $dnl]
-puts "missing_codes = $missing"
+puts "ramp_frames = [dict get $result probes]"
+puts "ramp_rounds = $rounds"
+puts "dnl_code = [dict get $result dnl_code]"
+puts [format "dnl_lsb = %.4f" [dict get $result dnl]]
+puts "missing_codes = [dict get $result missing]"
