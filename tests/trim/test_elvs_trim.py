@@ -19,6 +19,13 @@ SEED           = 7
 NOISE          = 0.7
 SLOPE          = 0.53
 
+# The model of the drawn array moves the code difference by about 0.26 a
+# trim code and reads 0.76 LSB rms of noise a frame.
+MODEL_NOISE      = 0.76
+STEP_SLOPE       = 0.5
+DIFFERENCE_SLOPE = 0.26
+SCALE_SLOPE      = (STEP_SLOPE - DIFFERENCE_SLOPE) / (2 * elvs_trim.SPAN - 1)
+
 
 # ------------------------------------------------------------------------
 # Synthetic converter
@@ -62,6 +69,34 @@ class SyntheticTester:
             raw = boundary - 1
         else:
             raw = math.floor(level - error)
+        code = raw - (self.offset_code - 448)
+        return min(max(code, 0), 2047), 1
+
+
+class ScaledTester(SyntheticTester):
+    """Column like the model of the drawn array: a trim step moves the
+    boundary step by STEP_SLOPE LSB, but also scales the LSB codes on both
+    sides, by SCALE_SLOPE a code, so that the code difference over the
+    inputs moves by only DIFFERENCE_SLOPE. The noise is the model's."""
+
+    def noise(self):
+        return self.random.gauss(0.0, MODEL_NOISE)
+
+    def convert(self, volts):
+        error = STEP_SLOPE * (self.centre - self.trim_code)
+        width = 1 + SCALE_SLOPE * (self.trim_code - self.centre)
+        level = ((volts - 0.2) / elvs_trim.LSB + self.offset + 0.5
+                 + self.shift + self.noise())
+
+        # from the lower edge of the code below the boundary
+        position = level - (elvs_trim.BOUNDARY_RAW - 1)
+        if position < 0:
+            raw = elvs_trim.BOUNDARY_RAW - 1 + math.floor(position / width)
+        elif position < 1 + error:
+            raw = elvs_trim.BOUNDARY_RAW - 1
+        else:
+            raw = elvs_trim.BOUNDARY_RAW + math.floor(
+                (position - 1 - error) / width)
         code = raw - (self.offset_code - 448)
         return min(max(code, 0), 2047), 1
 
@@ -128,6 +163,28 @@ class ProcedureTest(unittest.TestCase):
         self.assertEqual(result.code, best)
         self.assertGreater(slope(result.differences), 0.35)
         self.assertLess(slope(result.differences), 0.75)
+
+    # The procedure's own resets and frames, as the trim bench runs it. The
+    # code difference moves 0.26 a trim code, and 1024 frames an input leave
+    # 0.05 LSB rms on it, so each centre is kept 0.25 code or more from the
+    # midpoint between two codes.
+    def check_scaled(self, offset, centre, best, shift=0.0):
+        lsb = elvs_trim.LSB
+        result = elvs_trim.trim(ScaledTester(offset, centre, shift=shift))
+        self.assertEqual(result.offset_code, 448 + offset)
+        boundary = elvs_trim.BOUNDARY_RAW - offset
+        transition = 0.2 + (boundary - 0.5 - shift) * lsb
+        middle = (result.input_low + result.input_high) / 2
+        self.assertLess(abs(middle - transition), 2 * lsb)
+        self.assertEqual(result.code, best)
+        self.assertGreater(slope(result.differences), 0.2)
+        self.assertLess(slope(result.differences), 0.32)
+
+    def test_scaled_sensitivity(self):
+        self.check_scaled(offset=5, centre=3.1, best=3)
+        self.check_scaled(offset=-7, centre=5.8, best=6)
+        self.check_scaled(offset=3, centre=1.75, best=2, shift=3.0)
+        self.check_scaled(offset=-2, centre=4.25, best=4, shift=-3.0)
 
     def test_best_code_low(self):
         self.check_known_answer(offset=5, centre=3.1, best=3)
