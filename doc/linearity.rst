@@ -1,0 +1,111 @@
+.. ------------------------------------------------------------------------
+.. linearity.rst   static DNL and missing codes of the real-number model
+.. ------------------------------------------------------------------------
+
+Model linearity
+===============
+
+1 Measurement
+-------------
+
+The model bench takes the static DNL and the missing codes of the real-number model from its
+transition levels. The model runs with noise off, with the block parameters that the same bench
+simulated at its corner and mismatch sample, and at the trim code that the trim procedure picks
+from the same model with noise on. The transition into code k is the input at which the output
+first reaches k.
+
+Round 0 converts a ramp of 1 LSB steps from 0.19 to 1.01 V (2,101 inputs). Every transition into
+codes 1 to 2047 then lies between two neighbouring inputs of the ramp, its bracket. Each later
+round converts the middle of every bracket and keeps the half that holds the transition, and
+brackets with the same ends share one input. After the six rounds of the bench every bracket is
+1/64 LSB wide or less. Each round is one run of the model in Icarus, which starts with a reset
+and the offset frame, so a measurement takes seven runs and about 14,400 frames.
+
+The DNL of code k, for k from 1 to 2046, is the distance from transition k to transition k + 1
+in LSB, less 1. The judged figure dnl_lsb is the largest magnitude that the two brackets allow,
+taken from the widest and the narrowest width that fit in them. It reads high by at most
+1/32 LSB and never reads low. A code is missing when no frame of the measurement reads it.
+Every code wider than a bracket is read at the upper end of its lower bracket, so a missing code
+is at most 1/64 LSB wide and has a DNL of -1.
+
+The bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - trim_code
+     - trim code picked by the trim procedure on the model with noise on
+   * - ramp_frames
+     - inputs converted by the measurement, all rounds
+   * - ramp_rounds
+     - bisection rounds after the ramp
+   * - dnl_code
+     - code of the largest DNL bound
+   * - dnl_lsb
+     - largest DNL magnitude over codes 1 to 2046 that the brackets allow (LSB)
+   * - missing_codes
+     - codes of 0 to 2047 that no frame read
+
+Two files go with the figures. transfer.csv holds every input converted and its code, in input
+order. linearity.csv holds, for codes 1 to 2046, the DNL from the middles of the brackets, which
+lies within 1/64 LSB of the true one, and the INL as the error of the code's lower transition
+against 0.2 V + (k - 1/2) LSB.
+
+2 Checks
+--------
+
+The measurement fails, and the bench prints no dnl_lsb and exits with status 1, in each of the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Reason
+   * - a frame with valid wrong, low in a convert frame or high in the offset frame
+     - the codes would not be those that the logic signals as valid
+   * - a frame missing, out of input order, at another trim code, or with a code outside 0 to 2047
+     - the codes cannot be matched with their inputs
+   * - a round whose offset frame code differs from that of round 0
+     - the rounds would not measure one transfer
+   * - a code lower than the code of a lower input, over the probes of all rounds
+     - the transfer is not monotonic, so transition levels do not define its DNL
+   * - a code other than 0 at 0.19 V or other than 2047 at 1.01 V
+     - a transition outside the ramp leaves the DNL of its codes undecided
+
+The model is monotonic by design, and the monotonic check is there so that a transfer that is
+not monotonic shows up. A dip that the bisection reaches fails the run with both inputs and
+codes. A dip that covers a step of the ramp of round 0 hides the code below it from every
+bracket, so that code reads as missing and its lower neighbour about 2 LSB wide.
+
+The known answers of tests/model.test drive the measurement with synthetic transfers: an ideal
+one, a code 1.95 LSB wide beside one 0.05 LSB wide, the larger of two unequal errors in either
+order and sign, one and two missing codes, a transfer 3 LSB high, dips of 2 LSB and of 0.08 LSB,
+transfers that start or end outside the ramp, and garbled, short or inconsistent runs.
+
+3 Seeds
+-------
+
+Mismatch sample n owns the seeds 16 n + 1 to 16 n + 16 of the model's noise, and every model run
+of the sample takes its own seed, as the table below gives. The trim bench and the model bench
+give a sample the same seeds, so both pick the same trim code. The seeds of the linearity runs do
+not change their codes, because those runs have noise off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Seed
+   * - trim procedure, offset frames
+     - 16 n + 1
+   * - trim procedure, placing
+     - 16 n + 2
+   * - trim procedure, readings at 8 trim codes
+     - 16 n + 3
+   * - linearity, round r (0 to 6)
+     - 16 n + 4 + r
