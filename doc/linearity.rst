@@ -109,3 +109,155 @@ not change their codes, because those runs have noise off.
      - 16 n + 3
    * - linearity, round r (0 to 6)
      - 16 n + 4 + r
+
+4 Run time
+----------
+
+The CPU times below are the user times that /usr/bin/time gave for each model run of mismatch
+sample 2 at tt. The runs of the measurement at commit 1b16bef and of the hit-count ramp at commit
+9172bc1 were made side by side on the loaded machine, from the stimulus files that the benches
+had written, so the two columns compare. The driver of commit 1b16bef moves the ramp once a
+clock instead of 32 times, which changed no code of any frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - Frames, 9172bc1
+     - CPU (s), 9172bc1
+     - Frames, 1b16bef
+     - CPU (s), 1b16bef
+   * - trim procedure, offset frames
+     - 16
+     - 0.06
+     - 16
+     - 0.08
+   * - trim procedure, placing
+     - 2,048
+     - 2.30
+     - 2,048
+     - 1.07
+   * - trim procedure, readings
+     - 16,384
+     - 17.84
+     - 16,384
+     - 8.02
+   * - linearity, hit-count ramp of 1/8 LSB steps
+     - 16,794
+     - 17.74
+     -
+     -
+   * - linearity, ramp and six rounds (seven runs)
+     -
+     -
+     - 14,372
+     - 6.45, at most 1.07 a run
+
+Every run takes less than the 18 s allowed. The model bench runs the trim procedure and the
+measurement, 15.6 s of Icarus in all, and the trim bench runs the trim procedure alone, 9.2 s.
+The trim procedure's own Python adds about 4 s to each, because its readings file is replayed by
+a search over every logged reading.
+
+5 Results at tt
+---------------
+
+The new figures come from ``signoff sim signoff/elvsarcolumn.toml model --corner tt --samples 10
+-j 1`` and the same command for the trim bench, both at commit 1b16bef. The cells elvs_dac_array,
+elvs_dac_switch and elvs_sample are their extracted layouts, elvs_sscmp, elvs_mux and elvs_sacmp
+are schematics, and every figure is from the real-number model with the block parameters of its
+own sample. The old figures come from bench/model.tcl of commit 9172bc1, run by hand with
+tclsh on the block parameters that the new runs printed for each sample. The deck gave the same
+parameters in every run of a sample, and for samples 1 to 3 the old figures also came from
+``signoff sim signoff/elvsarcolumn.toml model --corner tt`` at commit 9172bc1. The table gives
+the figures of each sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 16 16 16
+
+   * - Sample
+     - Trim code
+     - dnl_lsb, old
+     - dnl_lsb, new
+     - Code of new dnl_lsb
+     - missing_codes, old and new
+     - boundary_step_err_lsb, old and new
+   * - 1
+     - 3
+     - 0.2500
+     - 0.2188
+     - 1210
+     - 0
+     - 0.0377
+   * - 2
+     - 3
+     - 0.1250
+     - 0.1562
+     - 120
+     - 0
+     - 0.0187
+   * - 3
+     - 3
+     - 0.1250
+     - 0.1562
+     - 566
+     - 0
+     - 0.0007
+   * - 4
+     - 3
+     - 0.1250
+     - 0.1406
+     - 1897
+     - 0
+     - 0.0080
+   * - 5
+     - 3
+     - 0.2500
+     - 0.2656
+     - 579
+     - 0
+     - 0.0725
+   * - 6
+     - 3
+     - 0.2500
+     - 0.2344
+     - 1086
+     - 0
+     - 0.0012
+   * - 7
+     - 3
+     - 0.1250
+     - 0.1563
+     - 1793
+     - 0
+     - 0.0324
+   * - 8
+     - 3
+     - 0.2500
+     - 0.2187
+     - 1789
+     - 0
+     - 0.0384
+   * - 9
+     - 3
+     - 0.2500
+     - 0.2031
+     - 377
+     - 0
+     - 0.0505
+   * - 10
+     - 3
+     - 0.2500
+     - 0.2344
+     - 1333
+     - 0
+     - 0.0241
+
+The worst DNL over the 10 samples is 0.2656 LSB in sample 5 against the limit of 0.9, where the
+hit counts gave 0.25. No sample has a missing code. The largest DNL from the bracket middles in
+linearity.csv is -0.2500 LSB at code 67 of sample 5, within the 1/32 LSB by which the bound may
+read high. Every sample picks trim code 3 with the new seeds as with the old, so the boundary
+step error is unchanged, with 0.0725 LSB at worst against the limit of 0.5. These runs are at tt
+only. The locked rows also take the 10 samples at slow_cold and fast_hot, which were not run
+here.

@@ -8,28 +8,35 @@ Model run time
 1 Symptom
 ---------
 
-Two model runs in Icarus took more than the 18 s of CPU time that a run may take. In
-mismatch sample 2 at tt, with the machine loaded, /usr/bin/time gave the user times below.
+Two model runs in Icarus took about as much CPU time as the 18 s that a run may take, or more.
+In mismatch sample 2 at tt, with the machine loaded, /usr/bin/time gave the user times below
+for the runs of commit 9172bc1. The second column was measured later, side by side with the
+runs of the fix.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
    * - Run
      - Frames
      - CPU (s)
+     - CPU (s), side by side
    * - trim, offset frames
      - 16
      - 0.09
+     - 0.06
    * - trim, placing
      - 2,048
      - 3.57
+     - 2.30
    * - trim, readings at 8 trim codes
      - 16,384
      - 21.57
+     - 17.84
    * - linearity ramp, 1/8 LSB steps
      - 16,794
      - 18.86
+     - 17.74
 
 2 Cause
 -------
@@ -44,6 +51,6 @@ and the analog models about 0.4 ms, and neither can be cut in the driver.
 
 The driver moves the ramp once a clock, 1 ps before each edge, to the value that the edge saw
 before. The codes of the readings and ramp stimuli of sample 2 were compared frame by frame and
-did not change. The readings run then took 8.6 s and the placing run 1.2 to 1.8 s. The DNL
-measurement of the record on model linearity replaces the ramp by seven runs of about 2,050
-frames, each 1.0 to 1.7 s.
+did not change. Side by side with the second column above, the readings run then took 8.0 s and
+the placing run 1.1 s, and the seven runs of the DNL measurement of the record on model linearity,
+about 2,050 frames each, took 0.85 to 1.07 s each.
