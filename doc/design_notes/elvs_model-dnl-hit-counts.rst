@@ -11,7 +11,8 @@ DNL from hit counts
 The model bench took DNL from the hits of each code on an input ramp of 1/8 LSB steps. A code
 1.95 LSB wide, with a DNL of 0.95 and over the limit of 0.9, can be hit 15 times and then reads
 +0.875, so the row would pass it. In mismatch sample 2 at tt the hit counts gave 0.125 LSB,
-where the transition levels put the largest DNL at -0.141 LSB (code 120).
+where the transition levels put the largest DNL at -0.141 LSB (code 120), both from the model
+bench runs of section 5 of the record on model linearity.
 
 2 Cause
 -------
