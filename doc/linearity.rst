@@ -258,6 +258,11 @@ The worst DNL over the 10 samples is 0.2656 LSB in sample 5 against the limit of
 hit counts gave 0.25. No sample has a missing code. The largest DNL from the bracket middles in
 linearity.csv is -0.2500 LSB at code 67 of sample 5, within the 1/32 LSB by which the bound may
 read high. Every sample picks trim code 3 with the new seeds as with the old, so the boundary
-step error is unchanged, with 0.0725 LSB at worst against the limit of 0.5. These runs are at tt
-only. The locked rows also take the 10 samples at slow_cold and fast_hot, which were not run
-here.
+step error is unchanged, with 0.0725 LSB at worst against the limit of 0.5.
+
+The locked rows also take the 10 samples at slow_cold and fast_hot, which were not run with the
+new measurement. The model bench ran once at each of those corners without mismatch
+(``signoff sim signoff/elvsarcolumn.toml model --corner slow_cold --samples 0``, and the same at
+fast_hot, commit 1b16bef). Both picked trim code 3 and read no missing code, with a dnl_lsb of
+0.1094 LSB at slow_cold (code 254) and 0.1250 LSB at fast_hot (code 639), where the hit counts
+had given 0.125 LSB at both.
