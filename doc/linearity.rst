@@ -271,7 +271,8 @@ The measurement was also run by hand on the model itself with a planted weight e
 parameters of sample 2 at tt were taken with the weight of bit 4 at trim code 3 raised by 6.1 %,
 so that the boundary step from bits 0 to 3 to bit 4 is 1.95 LSB, and model::linearity was called
 from tclsh at trim code 3 (commit 58ce0c6). It read a dnl_lsb of 1.0 at code 28 and 19 missing
-codes. The codes where bit 5 or a higher bit takes over from bits 0 to 4, every 32 codes, then
+codes, and the 64 codes where bit 4 takes over from bits 0 to 3 read +0.94 to +0.95 in
+linearity.csv. The codes where bit 5 or a higher bit takes over from bits 0 to 4, every 32 codes, then
 step about 0.97 LSB short, so 19 of them have no width and 41 lie from 1/64 to 1/8 LSB wide. The hit counts of the old ramp of 1/8 LSB
 steps, on the same parameters, read a DNL of 1.0 and 39 missing codes, because they also count
 as missing some of the codes narrower than one ramp step.
