@@ -78,8 +78,8 @@ in ``signoff/pending`` until it exists.
      - misses the CI aim
      - circuit faults aim at block-bench rows; frame time measured on the first working column
      - frame time and CI wall time recorded in the README with their runs; the block
-       parameters of a run come from one deck, and the planted model fault is aimed at the trim
-       row and the logic fault at the logic bench
+       parameters of a run come from one deck, the planted half-bridge fault is aimed at the
+       boundary step row at the column's trim code and the logic fault at the logic bench
    * - R9
      - The coarse-side and SAR-side budgets exceeded their totals once the divider and the
        latch offset were counted.
@@ -181,5 +181,104 @@ below. A run named as pending is listed in ``signoff/pending`` until it exists.
      - one deck per run for the block parameters, offsets from one slow input ramp, faults aimed
        at the shortest row, and the column's frame time cut where ngspice spends it
      - frame time and CI wall time recorded in the README with their runs; the block
-       parameters of a run come from one deck, and the planted model fault is aimed at the trim
-       row and the logic fault at the logic bench
+       parameters of a run come from one deck, the planted half-bridge fault is aimed at the
+       boundary step row at the column's trim code and the logic fault at the logic bench
+   * - R16
+     - Recomputed from 112 s a column frame and 220 s a block-parameter deck, the planned column,
+       53 decks and the CDS pairs need about 23,600 core-seconds, twice the budget of 12,000 and
+       about 197 minutes on a 2-core CI machine against its 120.
+     - misses the CI budget
+     - the deck cut to 40 s and the frame to 60 s before any ten-sample corner or column case is
+       added, faults aimed at the shortest row that catches them, and the CDS pairs inside each
+       corner's reset-case run
+     - the CPU table of the clean-clone CI run before and after (CPU record, sections 1 and 2),
+       with the core-seconds and wall time of .ci/run in the README
+   * - R17
+     - A 12-bit signed register cannot hold 128 k + s - 192 for a CDS pair, so a 1.0 V reset level
+       clamps every pair to 0, and unsigned it wraps for a 0.2 V signal.
+     - blocks the function at a range end
+     - the register keeps u = 128 k + s, 12 bits unsigned
+     - pending: the CDS mode is not built (``signoff/pending``, review_R17)
+   * - R18
+     - Two conversions give sqrt(2) times the single frame's noise, and no row judged the CDS
+       figure.
+     - misses a limit
+     - the single frame held to 1.06 LSB rms at the worst corner and the CDS figure printed and
+       held to 1.5 LSB rms
+     - pending: the CDS mode is not built (``signoff/pending``, review_R18)
+   * - R19
+     - A 1.0 V reset and a 0.2 V signal clamp at 2047, so swings from 787 to 800 mV read alike.
+     - margin
+     - the CDS full scale stated as 2015 LSB (787 mV)
+     - pending: the CDS mode is not built (``signoff/pending``, review_R19)
+   * - R20
+     - An x and xr swap at the sample-to-StrongARM abutment passes LVS against a schematic drawn
+       from the floorplan while the benches simulate the hand-written column.
+     - verification gap
+     - the column instantiates elvs_core, whose netlist is both simulated and compared in LVS
+     - pending: elvs_core is not built (``signoff/pending``, review_R20)
+
+2 Findings on the model, its deck and the trim
+----------------------------------------------
+
+A reading of the model, its block-parameter deck and the trim procedure found the cases below.
+Each is covered by the test or run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - DNL was taken from hit counts at 8 input steps a code, so a code 1.95 LSB wide could read
+       +0.875 LSB and pass.
+     - hides a missed limit
+     - DNL and missing codes from the transition levels of the noise-free model, and the valid
+       flag of every frame checked
+     - the model measurement tests (known transition levels, a code 1.95 LSB wide, unequal
+       worst codes in both orders, missing, reordered and garbled frames, a wrong valid flag),
+       the dnl and missing_codes rows over 10 samples at every corner, and a planted 6.1 %
+       error on bit 4 that reads a DNL of 1.0 LSB with 19 missing codes (Model linearity,
+       section 5)
+   * - M2
+     - The StrongARM offset was quantised to the offset ramp's 0.25 mV step at x, about 0.66 LSB
+       at the input, and the hysteresis always read one step.
+     - blunts the model
+     - the crossing interpolated between ramp points, and a figure instead of a stop when the
+       offset lies beyond the ramp
+     - PARAMS_OFFSET
+   * - M3
+     - The sampling weight was averaged over the eight trim codes, while it moves by 0.6 % from
+       code 0 to code 7.
+     - blunts the model
+     - one sampling weight for each trim code, as for the DAC weights
+     - PARAMS_WEIGHT
+   * - M4
+     - The coarse-trip deck started its ramp with sel_ramp, half a clock later than the frame's
+       ramp, and interpolated the trip from three points.
+     - blunts the model
+     - the deck timed as the frame, and the trip modelled as the input plus the inverter
+       comparator's offset and its delay times the ramp slope
+     - PARAMS_TRIP
+   * - M5
+     - The trim procedure's tests used a converter whose code difference moves 0.53 LSB a trim
+       code, twice the 0.26 of the drawn array's model, and the model's noise seeds of sample n
+       and n + 1 overlapped.
+     - hides a trim miss
+     - a test case at 0.26 LSB a code with seeded noise of the model's size, and seeds of their
+       own for every sample and run
+     - the trim procedure's tests, with the case at 0.26 LSB a trim code and 0.76 LSB rms of
+       seeded noise beside the earlier ones, and the trim row over 10 samples at tt, each run
+       of each sample on seeds of its own
+   * - M6
+     - The DAC step testbench measured the sub-DAC boundary only, so a step error at a major
+       carry of the SAR code could not be compared with the model.
+     - hides a DNL error
+     - steps at 15/16, 63/64, 127/128, 191/192, 255/256, 319/320 and 447/448 on the extracted
+       cells at every corner, each beside the step of the superposed bit weights of the same run
+     - the dac_step testbench at every corner (DAC array record, section 5) and the row
+       dac_boundary_step, which catches the planted half-bridge fault
