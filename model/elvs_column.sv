@@ -83,7 +83,10 @@ module elvs_column (
         .s_hold (s_hold),
         .vref0  (tap5),
         .vdda   (vdda),
-        .vss    (vss)
+        .vss    (vss),
+        .t0     (t0),
+        .t1     (t1),
+        .t2     (t2)
     );
 
     elvs_sscmp sscmp (

@@ -16,13 +16,29 @@ module elvs_sample
     input  logic s_hold,
     input  real  vref0,
     input  real  vdda,
-    input  real  vss
+    input  real  vss,
+    input  logic t0,
+    input  logic t1,
+    input  logic t2
 );
 
-    real weight    = param("sample_ws");
+    // The trim code sets the capacitance on x, so x's weight on the sample
+    // and its reset noise are taken per code; t0 .. t2 are model ports.
+    real weight [0:7];
+    real ktc    [0:7];
     real injection = param("sample_inj_v");
-    real ktc       = param("sample_ktc_v");
     int  stream    = new_stream($sformatf("%m"));
+
+    initial
+        for (int code = 0; code < 8; code++) begin
+            weight[code] = param($sformatf("sample_ws_t%0d", code));
+            ktc[code]    = param($sformatf("sample_ktc_t%0d", code));
+        end
+
+    function automatic int code();
+        if ($isunknown({t2, t1, t0})) return 0;
+        return {t2, t1, t0};
+    endfunction
 
     real s;
     real s_release;
@@ -36,13 +52,13 @@ module elvs_sample
     // top-plate release
     always @(negedge s_xrst) begin
         s_release   = s;
-        reset_noise = noise_on() ? ktc * gauss(stream) : 0.0;
+        reset_noise = noise_on() ? ktc[code()] * gauss(stream) : 0.0;
     end
 
     // charge on x
-    always @(s or vcm or s_xrst or s_release or reset_noise)
+    always @(s or vcm or s_xrst or s_release or reset_noise or t0 or t1 or t2)
         if (s_xrst) x = vcm;
-        else        x = vcm + weight * (s - s_release) + injection + reset_noise;
+        else        x = vcm + weight[code()] * (s - s_release) + injection + reset_noise;
 
     // the replica's offset is inside sample_inj_v
     assign xr = vcm;

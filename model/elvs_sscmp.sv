@@ -17,35 +17,62 @@ module elvs_sscmp
     input  real  vss
 );
 
-    // trip error against the auto-zero level
-    real vin0 = param("ss_trip_vin0");
-    real vin1 = param("ss_trip_vin1");
-    real vin2 = param("ss_trip_vin2");
-    real err0 = param("ss_trip_err0");
-    real err1 = param("ss_trip_err1");
-    real err2 = param("ss_trip_err2");
+    // offset and delay of the inverter comparator at three inputs
+    real levels  [0:2];
+    real offsets [0:2];
+    real delays  [0:2];
 
     real vin_az;
+    real offset_az;
+    real delay_az;
+    real slope;
+    real ramp_last;
+    real time_last;
     real trip_level;
 
-    initial
-        if (!(vin0 < vin1 && vin1 < vin2))
+    initial begin
+        for (int i = 0; i < 3; i++) begin
+            levels[i]  = param($sformatf("ss_trip_vin%0d", i));
+            offsets[i] = param($sformatf("ss_offset_v%0d", i));
+            delays[i]  = param($sformatf("ss_delay_s%0d", i));
+        end
+        if (!(levels[0] < levels[1] && levels[1] < levels[2]))
             $fatal(1, "elvs_sscmp: ss_trip_vin0 .. ss_trip_vin2 must ascend");
+        slope      = 0.0;
+        ramp_last  = ramp;
+        time_last  = $realtime;
+        trip_level = 1.0e9;
+    end
 
-    function automatic real trip_error(input real level);
-        if (level <= vin0) return err0;
-        if (level >= vin2) return err2;
-        if (level <  vin1) return err0 + (err1 - err0) * (level - vin0) / (vin1 - vin0);
-        return err1 + (err2 - err1) * (level - vin1) / (vin2 - vin1);
+    // piecewise linear in the held input, flat outside the three inputs
+    function automatic real between(input real level, input real low, input real middle, input real high);
+        if (level <= levels[0]) return low;
+        if (level >= levels[2]) return high;
+        if (level <  levels[1])
+            return low + (middle - low) * (level - levels[0]) / (levels[1] - levels[0]);
+        return middle + (high - middle) * (level - levels[1]) / (levels[2] - levels[1]);
     endfunction
 
     // auto-zero hold
     always @(negedge az) begin
         vin_az     = vin;
-        trip_level = vin_az + trip_error(vin_az);
+        offset_az  = between(vin_az, offsets[0], offsets[1], offsets[2]);
+        delay_az   = between(vin_az, delays[0], delays[1], delays[2]);
+        trip_level = vin_az + offset_az + delay_az * slope;
     end
 
-    // high once the ramp has passed the input
+    // The ramp's slope is read from its own rising steps, in V/s, and a fall
+    // (the ramp's return) is not a slope. The output then rises where the
+    // ramp has passed the held input plus the offset by delay times slope.
+    always @(ramp) begin
+        if (ramp > ramp_last && $realtime > time_last)
+            slope = (ramp - ramp_last) / (($realtime - time_last) * 1.0e-9);
+        ramp_last  = ramp;
+        time_last  = $realtime;
+        trip_level = vin_az + offset_az + delay_az * slope;
+    end
+
+    // high once the ramp has passed the trip level
     assign ss_out = en & sel_ramp & ~az & (ramp >= trip_level);
 
 endmodule

@@ -65,10 +65,11 @@ if {[lindex $argv 0] eq "cosim"} { exit 0 }
 # through the bridge, share x: bit i weighs 2^i / 1024 there, and Cs and
 # the whole DAC 1/2 each.
 proc write_params {path} {
-    set values [dict create sample_ws 0.5 sample_inj_v 0 sample_ktc_v 0 sa_offset_v 0 sa_noise_v 0]
+    set values [dict create sample_inj_v 0 sa_offset_v 0 sa_noise_v 0]
     foreach index {0 1 2} level {0.205 0.6 0.995} {
         dict set values ss_trip_vin$index $level
-        dict set values ss_trip_err$index 0
+        dict set values ss_offset_v$index 0
+        dict set values ss_delay_s$index 0
     }
     for {set window 0} {$window < 16} {incr window} {
         dict set values mux_vrl_err_w$window 0
@@ -82,6 +83,8 @@ proc write_params {path} {
             dict set values dac_w${bit}_t$trim [expr {(1 << $bit) / 1024.0}]
         }
         dict set values dac_wtot_t$trim 0.5
+        dict set values sample_ws_t$trim 0.5
+        dict set values sample_ktc_t$trim 0
     }
 
     set text "# nominal values of the design for the logic bench, so that the expected codes are exact\n"
