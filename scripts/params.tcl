@@ -470,19 +470,13 @@ proc params::trip_split {error slope fast_error fast_slope} {
     return [list [expr {$error - $delay * $slope}] $delay]
 }
 
-# Reads the parameters from the log of a finished run. The sampled reset
-# noise on x - xr of each trim code is taken from Cs and that code's
-# weight on the sample.
-proc params::collect {folder problem kelvin} {
-    variable span
-    if {$problem eq "ok"} {
-        set problem [pool::log_error [pool::slurp [file join $folder run.log]]]
+# Names the deck prints into params.out: every run's, or the StrongARM's
+# crossings, printed when its offset lies inside the span.
+proc params::names {{part run}} {
+    if {$part eq "crossings"} {
+        return {sa_up_low_v sa_up_high_v sa_down_high_v sa_down_low_v
+            sa_up_low_s sa_up_high_s sa_down_high_s sa_down_low_s}
     }
-    if {$problem ne ""} {
-        error "block parameters: $problem"
-    }
-    set text [pool::slurp [file join $folder params.out]]
-
     set names {sa_noise_v sa_t_int_s sa_beyond sa_cycles sample_inj_v sample_cs_f
         ss_slope_v_per_s ss_fast_slope_v_per_s}
     for {set code 0} {$code < 8} {incr code} {
@@ -497,15 +491,28 @@ proc params::collect {folder problem kelvin} {
     foreach index {0 1 2} {
         lappend names ss_trip_vin$index ss_trip_err$index ss_trip_fast_err$index
     }
-    set found [measure::measures $text $names]
+    return $names
+}
+
+# Reads the parameters from the figures of a finished run. The sampled reset
+# noise on x - xr of each trim code is taken from Cs and that code's
+# weight on the sample.
+proc params::collect {folder problem kelvin} {
+    variable span
+    if {$problem eq "ok"} {
+        set problem [pool::log_error [pool::slurp [file join $folder run.log]]]
+    }
+    if {$problem ne ""} {
+        error "block parameters: $problem"
+    }
+    set text [pool::slurp [file join $folder params.out]]
+    set found [measure::measures $text [names]]
 
     # StrongARM offset: interpolated crossings, or the span's end with the
     # flag set when the offset lies beyond it
     set beyond [dict get $found sa_beyond]
     if {$beyond == 0} {
-        set raw {sa_up_low_v sa_up_high_v sa_down_high_v sa_down_low_v
-            sa_up_low_s sa_up_high_s sa_down_high_s sa_down_low_s}
-        set crossings [measure::measures $text $raw]
+        set crossings [measure::measures $text [names crossings]]
         dict with crossings {
             set up [crossing $sa_up_low_v $sa_up_low_s $sa_up_high_v $sa_up_high_s]
             set down [crossing $sa_down_high_v $sa_down_high_s $sa_down_low_v $sa_down_low_s]
