@@ -35,10 +35,8 @@ module elvs_sample
             ktc[code]    = param($sformatf("sample_ktc_t%0d", code));
         end
 
-    function automatic int code();
-        if ($isunknown({t2, t1, t0})) return 0;
-        return {t2, t1, t0};
-    endfunction
+    logic [2:0] trim;
+    assign trim = {t2, t1, t0};
 
     real s;
     real s_release;
@@ -52,13 +50,13 @@ module elvs_sample
     // top-plate release
     always @(negedge s_xrst) begin
         s_release   = s;
-        reset_noise = noise_on() ? ktc[code()] * gauss(stream) : 0.0;
+        reset_noise = noise_on() ? ktc[trim] * gauss(stream) : 0.0;
     end
 
     // charge on x
-    always @(s or vcm or s_xrst or s_release or reset_noise or t0 or t1 or t2)
+    always @(s or vcm or s_xrst or s_release or reset_noise or trim)
         if (s_xrst) x = vcm;
-        else        x = vcm + weight[code()] * (s - s_release) + injection + reset_noise;
+        else        x = vcm + weight[trim] * (s - s_release) + injection + reset_noise;
 
     // the replica's offset is inside sample_inj_v
     assign xr = vcm;
