@@ -182,9 +182,10 @@ proc params::coarse {} {
         append circuit "xcmp$index cramp$index cin$index caz csel cen cout$index vdda 0 elvs_sscmp\n"
         append circuit "ccout$index cout$index 0 3f\n"
         append saves " v(cout$index)"
-        foreach frame {fast column} start [list $fast $column] name {ss_trip_fast_err ss_trip_err} {
+        foreach frame {fast column} start [list $fast $column] name {ss_trip_fast_err ss_trip_err} \
+            end [list [format " to=%.6e" $column] ""] {
             set from [format %.6e [expr {$start + 3.5 * $tck + $lag + 1e-9}]]
-            append measures "meas tran t${frame}$index when v(cout$index)=\$&half rise=1 from=$from\n"
+            append measures "meas tran t${frame}$index when v(cout$index)=\$&half rise=1 from=$from$end\n"
             append measures "meas tran l${frame}$index find v(cramp_src) at=\$&t${frame}$index\n"
             append measures "let $name$index = l${frame}$index - $input\n"
             append measures "echo \"$name$index = \$&$name$index\" >> params.out\n"
@@ -204,15 +205,15 @@ proc params::coarse {} {
 # ------------------------------------------------------------------------
 # StrongARM offset
 # ------------------------------------------------------------------------
-# The input steps once a clock, in the low phase. After a warm-up decision
-# it rises by coarse_step from -span until the first high decision. The
-# coarse pair places a first estimate, and the input then falls by
-# fine_step from 1.5 fine steps above it until the first low decision (the
-# down crossing, after highs), then rises by fine_step until the next high
-# one (the up crossing, after lows). The transient pauses in each low phase to read the decision.
-# Each crossing is printed as its two levels and, for each, sp - sn at the
-# time after its clock edge when the quicker of the two had regenerated to
-# 50 mV, which the collect step interpolates.
+# The input steps once a clock, in the low phase, where the transient
+# pauses to read the decision. After a warm-up decision it rises by
+# coarse_step from -span until the first high decision. The coarse pair
+# places a first estimate, and the input then falls by fine_step from half
+# a fine step above it until the first low decision (the down crossing,
+# after highs), then rises by fine_step until the next high one (the up
+# crossing, after lows). Each crossing is printed as its two levels and,
+# for each, sp - sn at the time after its clock edge when the quicker of
+# the two had regenerated to 50 mV, which collect interpolates.
 proc params::strongarm {} {
     variable tck
     variable span
