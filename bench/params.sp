@@ -48,13 +48,20 @@ xwsw  wx wl wvrl wvrh wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wtr0 wtr1 wtr2 wrst vc
 xwar  wx wl wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wvrl wt0 wt1 wt2 0 elvs_dac_array
 xwsa  wx wxr wclk wsap wsan vdda 0 elvs_sacmp
 
-* x and l float once the reset is released. These resistors set their
-* operating point at vcm and are open in AC (1e18 Ohm).
-rwbx  wx vcm 1e6 ac=1e18
-rwbl  wl vcm 1e6 ac=1e18
+* x, xr and l float once the reset is released. These resistors set
+* their operating point at vcm and are open in AC (1e18 Ohm). They are
+* opened for the injection transient, where x and xr start in reset.
+rwbx  wx  vcm 1e6 ac=1e18
+rwbxr wxr vcm 1e6 ac=1e18
+rwbl  wl  vcm 1e6 ac=1e18
 
-* The operating point would leave the NOR latches metastable.
+* The operating point would leave the NOR latch metastable.
 .ic v(wsap)=0
+* The StrongARM on x sits in reset, where its tail and the midpoints of
+* its set gates are held by leakage alone. Without these guesses every AC
+* operating point of slow_cold sample 1 needed gmin stepping, and the
+* weights took 14 s against 3.5 s.
+.nodeset v(wsap)=0 v(wsan)={vdd} v(xwsa.tail)=0.45 v(xwsa.setp_m)=0.2 v(xwsa.setn_m)=0.2
 
 .control
 set numdgt = 10
@@ -66,6 +73,9 @@ let vhigh = @vdda[dc]
 * injection: x against its replica 90 ns after the reset falls
 * ------------------------------------------------------------------------
 alter vwrst dc = $&vhigh
+alter rwbx = 1e18
+alter rwbxr = 1e18
+alter rwbl = 1e18
 save v(wx) v(wxr)
 tran 1n 300n
 if time[length(time) - 1] lt 299n
@@ -78,6 +88,9 @@ let sample_inj_v = injection
 echo "sample_inj_v = $&sample_inj_v" >> params.out
 destroy all
 alter vwrst dc = 0
+alter rwbx = 1e6
+alter rwbxr = 1e6
+alter rwbl = 1e6
 
 * ------------------------------------------------------------------------
 * weights on x at 100 kHz, one AC analysis a figure

@@ -25,6 +25,8 @@ xsa   sinp sinn sclk soutp soutn vdda 0 elvs_sacmp
 csoutp soutp 0 3f
 csoutn soutn 0 3f
 
-* The operating point would leave the NOR latch metastable.
+* The operating point would leave the NOR latch metastable. The tail and
+* the set gates' midpoints are held by leakage alone in reset.
 .ic v(soutp)=0
+.nodeset v(xsa.tail)=0.45 v(xsa.setp_m)=0.2 v(xsa.setn_m)=0.2
 .end
