@@ -119,10 +119,11 @@ with vrl and vrh through 1 kOhm of rppd. Every control is a DC source, altered b
 analyses. Each weight is the real part of x's response at 100 kHz to an AC drive of 1 V on one
 source, after the operating point of its own switch setting: vrh with bit i alone on vrh
 (dac_w), vrl and vrh together with every bit on vrl (dac_wtot), and vref0 under the hold
-(sample_ws), for each trim code. x and l float once their reset is released, so each has
-1 MOhm to vcm for the operating point and 1e18 Ohm in AC. Cs is the imaginary part of the vref0
-source's current over 2 pi f, with x in reset. The injection is a transient from the operating
-point with x in reset, which falls at 200 ns and is read at 290 ns.
+(sample_ws), for each trim code. x, xr and l float once their reset is released, so each has
+1 MOhm to vcm for the operating point and 1e18 Ohm in AC, and the StrongARM's leakage-held
+nodes get .nodeset guesses. Cs is the imaginary part of the vref0 source's current over 2 pi f,
+with x in reset. The injection is a transient from the operating point with x in reset, which
+falls at 200 ns and is read at 290 ns, with the bias resistors opened.
 
 3.2 Tap settling
 ~~~~~~~~~~~~~~~~
@@ -189,7 +190,8 @@ of each level from the crossing:
 The deck used to quantise the offset to its 0.25 mV ramp step and read one step of hysteresis.
 Against decision-time estimates from a fixed 0.25 mV staircase the interpolated offset read
 0.706 mV against 0.725 mV in mismatch sample 2 and 1.736 mV against about 1.7 mV in sample 3
-(tt, extracted cells, build/work runs of this record, commit 11c16a7). At tt without mismatch
+(tt, extracted cells with the kit's mismatch sections at seeds 2 and 3, the StrongARM circuit
+of commit 11c16a7 run by hand on the model bench's netlist). At tt without mismatch
 it reads -0.005 mV with a hysteresis of 0.006 mV.
 
 3.5 StrongARM noise
@@ -203,9 +205,11 @@ through chokes that open to 1 GH for .noise). The input-referred density is weig
 4 Checks against the earlier deck
 ---------------------------------
 
-The table below compares the figures at tt without mismatch, from the earlier single
-transient (commit 9172bc1) and from this deck, both on the extracted cells of
-``signoff sim signoff/elvsarcolumn.toml model --corner tt --samples 0``.
+The table below compares the figures at tt without mismatch on the extracted cells. The
+earlier single transient is commit 9172bc1 in
+``signoff sim signoff/elvsarcolumn.toml model --corner tt --samples 0``, and this deck
+(commit 7e350df) was written by params::prepare and run by ngspice on the header and netlist of
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +237,7 @@ transient (commit 9172bc1) and from this deck, both on the extracted cells of
      - earlier, a charge integral over 80 ns
    * - sample_inj_v (uV)
      - -15.5
-     - 8.0
+     - 1.9
      - earlier, after a segment of other steps
    * - ss_trip_err at 0.6 V (mV)
      - 3.10
@@ -261,8 +265,8 @@ switches and wiring. The
 injection was read after a segment of bit steps and Cs steps on the same x. It moves every
 code alike and is cancelled by the offset frame.
 
-The model on the twelve static inputs at tt, noise 0, trim code 3, with the parameters of the
-run above, gave 13, 251, 423, 592, 736, 905, 1095, 1243, 1402, 1623, 1797 and 2038, within 1 LSB
+The model on the twelve static inputs at tt, noise 0, trim code 3, with this deck's
+parameters from the same run, gave 13, 251, 423, 592, 736, 905, 1095, 1243, 1402, 1623, 1797 and 2038, within 1 LSB
 of the transistor codes of the README's results (``model::run`` with ``model::static_stimulus``,
 offset frame 447).
 
@@ -273,13 +277,77 @@ The deck's CPU time a run (user and system time of ngspice from cpu.log in the r
 folder) is given below, before on commit 9172bc1 and after on this deck, with two ngspice runs
 at once on the shared machine.
 
-@RUNTIME@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
 
-6 Open items
+   * - Run
+     - tt
+     - slow_cold
+     - fast_hot
+   * - earlier deck, mismatch sample 1 (s)
+     - 189.9
+     - 188.0
+     - 188.4
+   * - this deck, 10 mismatch samples (s)
+     - 24.5 .. 33.5, mean 28.0
+     - 22.9 .. 29.1, mean 26.2
+     - 21.3 .. 25.9, mean 23.0
+
+The rows of this deck come from ``signoff sim signoff/elvsarcolumn.toml model --corner CORNER
+--samples 10 -j 2`` on commit 7e350df. The earlier deck's rows are scripts/params.tcl and
+bench/params.sp of commit 9172bc1, written by its params::prepare and run by hand on the
+header and netlist of sample 1 of those runs, two at a time. The earlier deck also took 244.6 s
+at tt without mismatch in ``signoff sim signoff/elvsarcolumn.toml model --corner tt --samples
+0 -j 1``, of which its main transient took 109.7 s and its StrongARM circuit 142.4 s when run
+apart. This deck took 24.4 s there.
+
+The parts of this deck at tt, sample 1, each run alone from the files of that run, are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Simulated
+     - CPU (s)
+   * - injection and 89 weight analyses
+     - 300 ns and 89 operating points
+     - 4.1
+   * - tap settling
+     - 5.2 us
+     - 8.2
+   * - coarse trip
+     - 9.8 us
+     - 3.8
+   * - StrongARM offset
+     - 8 clocks, 2.5 us
+     - 8.2
+   * - StrongARM noise
+     - one .noise
+     - 0.3
+
+At 53 runs of the deck in CI (3 for the column, 30 for the model bench, 10 for the trim bench
+and 10 for its fault) the deck now takes about 1,500 core-seconds against about 11,700 before.
+
+6 Model rows
 ------------
 
-The StrongARM's part is the largest single part of the deck's CPU time, because a cycle at
-0.2 ns costs about 1.3 s whatever the input does. A largest step of 0.5 ns stopped with
-'timestep too small' at tt, and a shorter clock changed the latch's memory, so both were
-dropped. The model bench does not yet print sa_beyond, so an offset beyond +-4 mV would reach
-the model as +-4 mV with the flag in params.txt only.
+The model bench over 10 mismatch samples at each corner (the runs of section 5) gave a DNL of
+0.125 to 0.375 LSB at tt, slow_cold and fast_hot alike, against 0.25 LSB worst at tt in the
+clean-clone CI run of commit 3b18585, and no missing code. The trim bench at tt over 10 samples
+(``signoff sim signoff/elvsarcolumn.toml trim --corner tt --samples 10 -j 2``, commit 7e350df)
+picked trim code 3 in every sample with a boundary step error of 0.027 to 0.100 LSB and no
+refused part. These are model figures on the extracted array, switches and sampling cell, with
+elvs_sscmp, elvs_mux and elvs_sacmp as schematics. The trim bench was not run at the other
+corners, and the column testbench, which runs the same deck once a corner, was not run.
+
+7 Open items
+------------
+
+The StrongARM's part and the tap settling are the largest parts of the deck's CPU time. A
+StrongARM cycle at 0.2 ns costs about 1 s whatever the input does. A largest step of 0.5 ns
+stopped with 'timestep too small' at tt, and a shorter clock changed the latch's memory, so
+both were dropped. The model bench does not yet print sa_beyond, so an offset beyond +-4 mV
+would reach the model as +-4 mV with the flag in params.txt only.

@@ -30,8 +30,9 @@ The noise copy is a circuit of its own. The StrongARM keeps the column's clock a
 step, and its input follows a staircase that the control lines choose as the transient runs:
 2 mV steps up to the first high decision, then 0.25 mV steps down through the down crossing and
 up through the up crossing. Each crossing is interpolated from sp - sn of its two cycles read
-at the same time after their clock edges, and the coarse pair places the fine steps. At tt the
-part runs 8 cycles in 10 to 14 s, and the offset reads -0.005 mV with a hysteresis of 0.006 mV.
+at the same time after their clock edges, and the coarse pair places the fine steps. At tt, mismatch
+sample 1, the part ran 8 cycles in 8.2 s, and without mismatch the offset reads -0.005 mV with
+a hysteresis of 0.006 mV.
 A DC balance of the frozen copy was tried as a first estimate of the offset and had the wrong
 sign in mismatch samples 2 and 3 (-0.83 and -0.49 mV against +0.71 and +1.74 mV from the
 staircase), so it is not used.
