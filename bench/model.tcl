@@ -42,6 +42,7 @@ if {[catch {
 }
 
 puts [format "sa_offset_mv = %.4f" [expr {[dict get $found sa_offset_v] * 1e3}]]
+puts [format "sa_beyond = %d" [dict get $found sa_beyond]]
 puts [format "sa_noise_uv = %.1f" [expr {[dict get $found sa_noise_v] * 1e6}]]
 puts [format "attenuation = %.4f" [expr {1.0 / [dict get $found sample_ws]}]]
 

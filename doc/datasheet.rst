@@ -270,8 +270,8 @@ caught by the noise row.
    :width: 640
 
    Transfer curve against the ideal line. Real-number model at tt in mismatch sample 1 with
-   noise off, trim code 3 as picked by the procedure, input ramp from 0.19 to 1.01 V in steps
-   of 1/8 LSB (model bench of ``signoff run signoff/elvsarcolumn.toml`` in the clean-clone CI
+   noise off, trim code 3 as picked by the procedure, every input of the transition-level
+   measurement from 0.19 to 1.01 V (model bench of ``signoff run signoff/elvsarcolumn.toml`` in the clean-clone CI
    run of section 4.3, block parameters from the extracted DAC and sampling cells and the
    schematics of the other cells).
 
@@ -279,8 +279,9 @@ caught by the noise row.
    :width: 640
 
    DNL and INL against code from the same run (model). The dashed lines mark the DNL limit
-   of 0.9 LSB. INL is the running sum of DNL after an endpoint fit through codes 1 and 2046.
-   The DNL resolution is 1/8 LSB, the step of the input ramp.
+   of 0.9 LSB. DNL is taken from the transition levels, each placed within 1/64 LSB by
+   bisection, and INL is the error of each code's lower transition against
+   0.2 V + (k - 1/2) LSB.
 
 5 Trim procedure
 ----------------
