@@ -252,14 +252,14 @@ Each is covered by the test or run in the last column.
        offset lies beyond the ramp
      - the block-parameter tests (interpolated crossings in either order and of either sign,
        offsets beyond the span flagged, missing reads), the figure sa_beyond of the model bench,
-       and the model rows over 10 samples at every corner (Model block parameters, section 3.4)
+       and the model rows over 10 samples at every corner (Block-parameter deck, section 3.4)
    * - M3
      - The sampling weight was averaged over the eight trim codes, while it moves by 0.6 % from
        code 0 to code 7.
      - blunts the model
      - one sampling weight for each trim code, as for the DAC weights
      - the block-parameter tests (a weight and kT/C for each trim code, both orders of the
-       mean) and the model_agreement row at every corner (Model block parameters, section 3.1)
+       mean) and the model_agreement row at every corner (Block-parameter deck, section 3.1)
    * - M4
      - The coarse-trip deck started its ramp with sel_ramp, half a clock later than the frame's
        ramp, and interpolated the trip from three points.
@@ -267,7 +267,7 @@ Each is covered by the test or run in the last column.
      - the deck timed as the frame, and the trip modelled as the input plus the inverter
        comparator's offset and its delay times the ramp slope
      - the block-parameter tests (offset and delay from two slopes in either order, equal
-       slopes refused) and the model_agreement row at every corner (Model block parameters,
+       slopes refused) and the model_agreement row at every corner (Block-parameter deck,
        section 3.3)
    * - M5
      - The trim procedure's tests used a converter whose code difference moves 0.53 LSB a trim
