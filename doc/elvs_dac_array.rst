@@ -299,6 +299,17 @@ step alike and by less than 0.11 LSB from 1 LSB. The cause lies in what the stat
 leaves out, such as the settling of a SAR cycle, the StrongARM's decision and kickback on x,
 or the window's tap levels, and it has not been found yet.
 
+The model takes its weights from AC analyses of the same extracted cells at their operating
+point (block-parameter deck), not from this transient. At tt without mismatch those weights
+give a step of 0.9492 LSB at the sub-DAC boundary at trim code 3 (`signoff sim
+signoff/elvsarcolumn.toml trim --corner tt --samples 0` on commit 630de79, step_code3), against
+0.9733 LSB from the transistors' own step here and 0.974 LSB from the array configuration's
+transient. The AC weights thus read the boundary step 0.024 LSB low. Code 15 lifts l by a
+large part of the 0.2 V window, where the junctions on l no longer have the capacitance of the
+operating point. That is a likely cause, which has not been traced further. The error is
+about a twentieth of the trim limit and lies on the side that reads the step error larger at
+trim code 3.
+
 6 Not covered
 -------------
 
