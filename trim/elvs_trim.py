@@ -204,6 +204,7 @@ class ReplayTester:
         self.offsets_read = 0
         self.converts = {}
         self.trim_code = None
+        self.levels_by_code = {}
 
         for number, line in enumerate(lines, 1):
             fields = line.split("#", 1)[0].split()
@@ -251,17 +252,36 @@ class ReplayTester:
         if self.trim_code is None:
             raise TrimError("convert asked before a trim code was set")
         readings = self.converts[self.trim_code]
-        matching = [entry for entry in readings
-                    if abs(entry[0] - volts) <= VOLTS_MATCH]
-        unused = [entry for entry in matching if not entry[2]]
-        if not unused:
+
+        # first unused reading in file order among the inputs that match
+        first = None
+        for level, (positions, cursor) in self.levels(self.trim_code).items():
+            if abs(level - volts) > VOLTS_MATCH or cursor[0] == len(positions):
+                continue
+            if first is None or positions[cursor[0]] < first[0]:
+                first = (positions[cursor[0]], cursor)
+        if first is None:
+            matching = [entry for entry in readings
+                        if abs(entry[0] - volts) <= VOLTS_MATCH]
             held = sorted({f"{entry[0]:.9f}" for entry in readings})
             raise TrimError(f"trim code {self.trim_code} at {volts:.9f} V: "
                             f"too few convert readings, the file holds "
                             f"{len(matching)} there and inputs of "
                             f"{', '.join(held)} V for this code")
-        unused[0][2] = True
-        return unused[0][1]
+        position, cursor = first
+        cursor[0] += 1
+        readings[position][2] = True
+        return readings[position][1]
+
+    def levels(self, code):
+        """Positions of each logged input of a trim code, in file order,
+        with a cursor past the used ones."""
+        if code not in self.levels_by_code:
+            found = {}
+            for position, entry in enumerate(self.converts[code]):
+                found.setdefault(entry[0], ([], [0]))[0].append(position)
+            self.levels_by_code[code] = found
+        return self.levels_by_code[code]
 
 
 # ------------------------------------------------------------------------
