@@ -26,9 +26,8 @@ vddd vddd 0 {vddd}
 * ------------------------------------------------------------------------
 * clock and reset through kit buffers
 * ------------------------------------------------------------------------
-* Edges of 1 ns. Edges of 100 ps saved 15 % of CPU time at tt but stopped the
-* slow_cold run with 'timestep too small' in the second frame.
-vclk  clk_src 0 pulse(0 {vddd} {first} 1n 1n {period/2-1n} {period})
+* Edges of 100 ps, centred where the 1 ns edges had their 50 % points.
+vclk  clk_src 0 pulse(0 {vddd} {first+0.45n} 0.1n 0.1n {period/2-0.1n} {period})
 xbclk clk clk_src vddd 0 sg13g2_buf_2
 * reset at the start, and in the middle of a frame for a reset case
 @RESET@
@@ -111,15 +110,29 @@ xcol vin ramp
 * ------------------------------------------------------------------------
 * analysis
 * ------------------------------------------------------------------------
+* vdda charge
+* The supply current is integrated on a capacitor, so the charge of a frame
+* follows the simulator's own integration. The trapezoidal sum of i(vdda)
+* over time points up to 50 ns apart read up to 0.2 % off.
+fcharge 0 charge vdda 1
+ccharge charge 0 1p
+
+* step limit while the StrongARM evaluates
+* A sine of 78 ns on an isolated capacitor, gated by the StrongARM's reset
+* line, keeps the step near 1 ns from the evaluating edge to the self-timed
+* reset. At slow_cold the 80 ns integration otherwise grows the step to
+* 10 ns, and a step that spans the onset of regeneration flips the hold
+* latch, which resets the StrongARM before it decides.
+bpace pace 0 v = ({vdd} - v(xcol.xsacmp.rst))*sin(8*3.141592653589793*(time - {first})/{period})
+cpace pace 0 1p
+
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
-+ v(valid) i(vdda)
++ v(valid) v(charge)
 * The operating point of the column with its switches off has floating
 * nodes and often fails, so the run starts from zero (uic) and settles
 * during the two clocks of reset before cycle 0.
-* The largest step stays at 1 ns. Largest steps of 50, 20 and 10 ns were
-* faster at tt but stopped with 'timestep too small' at slow_cold while
-* the StrongARM regenerated in the SAR phase.
-.tran 1n @STOP@ uic
+* Quiet cycles run with steps of up to 50 ns.
+.tran 1n @STOP@ 0 50n uic
 
 @MEASURES@
 .end
