@@ -47,3 +47,7 @@ where the latch is stiff at -40 C. The same run (run01 of the slow_cold corner, 
 to 0.685 V) was then taken with a largest step of 20 ns and of 10 ns, and both stopped at the
 same place. With 1 ns it ran through, as every corner did before the change. The deck therefore
 keeps a largest step of 1 ns and clock edges of 1 ns, and the frame time is the one of section 1.
+
+The cause was found later in the StrongARM's long integration at slow_cold, and the deck now
+runs with a largest step of 50 ns, clock edges of 100 ps and a step held near 1 ns while the
+StrongARM evaluates (design note "Column time step while the StrongARM evaluates").
