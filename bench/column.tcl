@@ -185,7 +185,6 @@ proc waves {frames} {
     append reset ")"
 
     # the code is read in cycle 29, and the supply charge over each frame
-    # from the integrating capacitor of 1 pF
     set measures ""
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $frames $index] kind start
@@ -197,9 +196,8 @@ proc waves {frames} {
             append measures [format ".meas tran f%db%d find v(code%d) at=%.6e\n" $index $bit $bit $read]
         }
         append measures [format ".meas tran f%dvalid find v(valid) at=%.6e\n" $index $read]
-        append measures [format ".meas tran f%dq0 find v(charge) at=%.6e\n" $index $start]
-        append measures [format ".meas tran f%dq1 find v(charge) at=%.6e\n" $index [expr {$start + $frame}]]
-        append measures [format ".meas tran f%dcharge param='(f%dq1 - f%dq0)*1e-12'\n" $index $index $index]
+        append measures [format ".meas tran f%dcharge integ i(vdda) from=%.6e to=%.6e\n" $index \
+            $start [expr {$start + $frame}]]
     }
     set stop [format %.6e [expr {[lindex $frames end 1] + $frame + 20e-9}]]
     return [list $pixel $ramp $reset $stop $measures]

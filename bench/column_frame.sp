@@ -110,13 +110,6 @@ xcol vin ramp
 * ------------------------------------------------------------------------
 * analysis
 * ------------------------------------------------------------------------
-* vdda charge
-* The supply current is integrated on a capacitor, so the charge of a frame
-* follows the simulator's own integration. The trapezoidal sum of i(vdda)
-* over time points up to 50 ns apart read up to 0.2 % off.
-fcharge 0 charge vdda 1
-ccharge charge 0 1p
-
 * step limit while the StrongARM evaluates
 * A sine of 78 ns on an isolated capacitor, gated by the StrongARM's reset
 * line, keeps the step near 1 ns from the evaluating edge to the self-timed
@@ -127,7 +120,7 @@ bpace pace 0 v = ({vdd} - v(xcol.xsacmp.rst))*sin(8*3.141592653589793*(time - {f
 cpace pace 0 1p
 
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
-+ v(valid) v(charge)
++ v(valid) i(vdda)
 * The operating point of the column with its switches off has floating
 * nodes and often fails, so the run starts from zero (uic) and settles
 * during the two clocks of reset before cycle 0.

@@ -163,6 +163,13 @@ xsa  x xr saclk outp outn vdda 0 elvs_sacmp
 xbp  outp_buf outp vdda 0 sg13g2_buf_1
 xbn  outn_buf outn vdda 0 sg13g2_buf_1
 
+* step limit while the StrongARM evaluates
+* As in the column testbench, a sine of 78 ns on an isolated capacitor, gated
+* by the StrongARM's reset line, holds the step near 1 ns from each
+* evaluating edge to the self-timed reset.
+bpace pace 0 v = ({vdd} - v(xsa.rst))*sin(8*3.141592653589793*(time - {first})/{period})
+cpace pace 0 1p
+
 * ------------------------------------------------------------------------
 * analysis
 * ------------------------------------------------------------------------

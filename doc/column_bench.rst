@@ -84,69 +84,143 @@ the specification gates it yet.
 4 Step control and run time
 ---------------------------
 
-The deck runs ``.tran 1n STOP uic``, which limits every step to 1 ns, with clock edges of
-1 ns. The pairs below took a largest step of 50 ns and clock edges of 100 ps, which cut the CPU
-time of a frame at tt by about 40 %. With those settings, and with largest steps of 20 ns and
-10 ns, the column stopped with 'timestep too small' at slow_cold while the StrongARM
-regenerated, so the deck was set back to 1 ns (design note Column time step, section 4). The
-figures of this section record the attempt. signoff's options (method=gear, reltol=1e-4) were
-left as they are, and ngspice lowers trtol to 1 for XSPICE devices.
+The deck runs ``.tran 1n STOP 0 50n uic``, so quiet cycles take steps of up to 50 ns. The clock
+source has edges of 100 ps, placed so that their 50 % points fall where the 1 ns edges had
+theirs. While the StrongARM evaluates, a behavioural source drives a sine of 78 ns onto an
+isolated 1 pF capacitor, gated by vdda - v(xcol.xsacmp.rst), which holds the step near 1 ns
+from each evaluating edge to the self-timed reset. Without it the StrongARM at slow_cold was
+reset before it decided when one step spanned the start of its regeneration (design note
+"Column time step while the StrongARM evaluates"). The vdda charge of a frame is still the
+trapezoidal sum of i(vdda). signoff's options (method=gear, reltol=1e-4) are unchanged, and
+ngspice lowers trtol to 1 for XSPICE devices.
 
-Each change was timed on the same deck (run01: offset frame and the inputs 0.487, 0.553, 0.627
-and 0.685 V, 5.0 frames), on one frozen schematic netlist at tt, with both settings of a pair
-run at the same time on the shared machine, one thread each. CPU time is the user and system
-time of the ngspice process. The same deck run twice at different times differed by 7 %, so
-only the two runs of a pair compare. The pairs are listed below.
+The frame time before and after is given below. Before is the deck of commit 9172bc1 (largest
+step 1 ns, clock edges 1 ns), after is the deck of this section, each run as
+``ELVS_WORKERS=2 signoff sim signoff/elvsarcolumn.toml column --corner CORNER -j 2`` on the
+netlist of commit 9172bc1 (elvs_dac_array, elvs_dac_switch and elvs_sample extracted,
+elvs_sscmp, elvs_mux and elvs_sacmp schematics). frame_cpu_s is the largest CPU time a frame
+of the five runs, and the corner's CPU time adds the five runs and the block-parameter deck.
+All runs shared the machine with about six other ngspice processes, which is why the frame
+before reads 137 s rather than the 112 s measured on a quieter machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 18 18 18 18
 
-   * - Pair
-     - Time points a frame
-     - Newton iterations a frame
-     - CPU time a frame
-   * - largest step 1 ns, clock edges 1 ns
-     - about 15,900
-     -
-     - 137.6 s
+   * - Corner
+     - frame_cpu_s before (s)
+     - frame_cpu_s after (s)
+     - CPU of the corner before (s)
+     - CPU of the corner after (s)
+   * - tt
+     - 137.7
+     - @TT_FRAME@
+     - 3,780
+     - @TT_CPU@
+   * - slow_cold
+     - 137.4
+     - @SC_FRAME@
+     - 3,847
+     - @SC_CPU@
+   * - fast_hot
+     - 105.3
+     - @FH_FRAME@
+     - 3,109
+     - @FH_CPU@
+
+The frame time after is about half of the time before at every corner, and the three corners
+take @SUM_CPU@ core-seconds against 10,736 before. The target of 60 s a frame at tt is
+@TARGET@.
+
+The cost of each part was taken on run01 of tt (offset frame and the 0.487 V frame, 20.7 us,
+2.07 frames), run by hand with the tt header and the netlist above and ``rusage all``. The
+runs were not made at the same time, so their CPU times compare only roughly, while the time
+points and Newton iterations do not depend on the machine's load. The figures are per frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Deck
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - CPU time (s)
+   * - largest step 1 ns, clock edges 1 ns (before)
+     - 15,760
+     - 2,450
+     - 50,300
+     - 124
    * - largest step 50 ns, clock edges 1 ns
-     - about 6,900
-     -
-     - 94.9 s
-   * - largest step 50 ns, clock edges 1 ns
-     - 6,940
-     - 33,380
-     - 88.2 s
+     - 6,800
+     - 2,560
+     - 32,670
+     - 72
    * - largest step 50 ns, clock edges 100 ps
-     - 6,740
-     - 29,090
-     - 76.5 s
+     - 6,590
+     - 1,970
+     - 28,430
+     - 71
+   * - as above, with the step limit while the StrongARM evaluates (after)
+     - 7,070
+     - 2,120
+     - 30,430
+     - 65
+   * - as above, with 20 fF on the clock pin
+     - 7,890
+     - 2,380
+     - 33,040
+     - 70
 
-Together the two changes take about 40 % off the CPU time of a frame. The time points of the
-first pair come from two-frame runs. With a 50 ns step, 58 % of the points fall in the nine
-SAR cycles, where the DAC settles and the StrongARM regenerates, and most of the rest at the
-clock edges. ngspice spends 88 % of its time loading the devices.
-
-Looser step control was tried on the same deck and was not taken. With reltol=1e-3, and with
-trtol 7 for the XSPICE devices (``set xtrtol=7``), ngspice stopped with "timestep too small"
-in the SAR phase of the second frame. With ``set xtrtol=3`` the run took 23 % less CPU time
-than the pair's 50 ns run, but 0.553 V read 900 instead of 904.
+With the deck after, a quiet cycle takes 96 time points. About 30 of them fall in each clock
+edge, where the kit buffer's output, loaded by nothing but the bridge into the logic, switches
+in about 20 ps, and about 13 grow the step back to 50 ns. An SAR cycle takes about 470: the
+clock edges with the logic's outputs, the DAC settling, the regeneration and the self-timed
+reset, the tail's slow recovery, and about 50 from the step limit. ngspice spends 90 % of its
+time loading the 400 PSP devices, so the CPU time follows the Newton iterations. A load of
+20 fF on the clock pin slowed the clock edge but added iterations, and was not taken. Wire
+loads of 1 fF on the StrongARM's hold, holdb and doneb did not prevent the early reset at
+slow_cold, and a largest step of 5 ns without the step limit kept the codes but read the
+charges 0.22 % low, so neither was taken either.
 
 5 Codes before and after
 ------------------------
 
-Both changes were checked on the whole case list at tt on one frozen schematic netlist, with
-bench/column.tcl run by hand against signoff's tt header. The old settings ran without the reset
-case, the new ones with it. The 20 codes and the five offset-frame codes (447) were the same with
-the old settings, with the 50 ns step alone and with both changes, and the vdda charge of every
-frame agreed within 0.06 %. The static codes are below.
+Every frame of the five runs was compared between the runs of section 4, before and after,
+at each corner. The table below gives the result.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 28 18 18 18 18
 
-   * - vin (V)
+   * - Corner
+     - Frames compared
+     - Codes and valid unchanged
+     - Offset-frame codes
+     - Largest change of a frame's vdda charge
+   * - tt
+     - @TT_N@
+     - @TT_SAME@
+     - @TT_OFF@
+     - @TT_DQ@
+   * - slow_cold
+     - @SC_N@
+     - @SC_SAME@
+     - @SC_OFF@
+     - @SC_DQ@
+   * - fast_hot
+     - @FH_N@
+     - @FH_SAME@
+     - @FH_OFF@
+     - @FH_DQ@
+
+@DQTEXT@ The static codes at each corner are below (after, equal to before).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 7 7 7 7 7 7 7 7 7 7 7 7
+
+   * - Corner
      - 0.205
      - 0.298
      - 0.365
@@ -154,79 +228,89 @@ frame agreed within 0.06 %. The static codes are below.
      - 0.487
      - 0.553
      - 0.627
-   * - code
-     - 13
-     - 251
-     - 423
-     - 591
-     - 734
-     - 904
-     - 1093
-   * - vin (V)
      - 0.685
      - 0.747
      - 0.833
      - 0.901
      - 0.995
-     -
-     -
-   * - code
-     - 1241
-     - 1400
-     - 1620
-     - 1794
-     - 2035
-     -
-     -
-
-With the ramp 40 mV high the boundary inputs 0.298, 0.553, 0.747 and 0.901 V read 250, 904, 1400
-and 1794, and with it 40 mV low 251, 904, 1400 and 1794. static_err_lsb is 0.777,
-ramp_shift_lsb 1 and power_uw 0.941. After the mid-frame reset the offset frame read 447 with
-valid low, and 0.627 V converted to 1093, so reset_case_lsb is 0. The run with both changes
-used 2,295 s of CPU time for its 27.8 frames.
+   * - tt
+     - 12
+     - 251
+     - 423
+     - 592
+     - 735
+     - 904
+     - 1094
+     - 1243
+     - 1402
+     - 1622
+     - 1796
+     - 2038
+   * - slow_cold
+     - 13
+     - 251
+     - 423
+     - 592
+     - 735
+     - 904
+     - 1094
+     - 1243
+     - 1402
+     - 1622
+     - 1797
+     - 2038
+   * - fast_hot
+     - 12
+     - 250
+     - 422
+     - 591
+     - 734
+     - 904
+     - 1094
+     - 1243
+     - 1401
+     - 1622
+     - 1796
+     - 2037
 
 6 Runs through signoff
 ----------------------
 
-``signoff sim signoff/elvsarcolumn.toml column --corner tt`` with ELVS_WORKERS=3 ran the bench
-with both changes on the working tree, which had the drawn elvs_dac_array (extracted by Magic)
-and the schematics of the other cells. Its figures are below.
+The figures of the runs after are below, each equal to the run before at its corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
-     - Limit
+     - slow_cold
+     - fast_hot
    * - static_err_lsb
-     - 0.709
-     - 2 at tt, 4
+     - 0.932
+     - 1.025
+     - 0.848
    * - ramp_shift_lsb
      - 1
+     - 0
      - 1
    * - power_uw
-     - 0.931
-     - 10 at tt
+     - 0.936
+     - 0.484
+     - 3.381
    * - code_627mv_after_reset (code_627mv)
-     - 1089 (1089)
-     -
+     - 1094 (1094)
+     - 1094 (1094)
+     - 1094 (1094)
    * - reset_case_lsb
      - 0
-     -
+     - 0
+     - 0
    * - offset_frame_code_min, offset_frame_code_max
      - 447, 447
-     -
-   * - frame_cpu_s
-     - 85.5
-     -
-
-The five runs used 2,245 s of CPU time for the corner. An earlier signoff sim of the bench at
-fast_hot, with the 50 ns step and 1 ns clock edges, read 1093 for 0.627 V both after the
-mid-frame reset and as a static case, with the offset frame after the reset at 447 and valid
-low, and used 2,231 s of CPU time. Those runs used the 50 ns step.
-
-With the 1 ns step the bench ran at every corner in ``.ci/run`` on a clean clone of commit
-71cc400 (extracted elvs_dac_array). The reset case read the static code at every corner
-(reset_case_lsb 0 at tt, slow_cold and fast_hot), the offset frame after the reset read 447
-with valid low, and frame_cpu_s was 137.5, 134.7 and 136.9 s.
+     - 447, 447
+     - 447, 447
+   * - model_err_lsb
+     - 1
+     - 1
+     - 1

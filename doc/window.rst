@@ -431,10 +431,19 @@ placement that balances each bit's coupling to x the figures are those below.
      - 0.015
      - stopped
      - 0.097
+   * - balanced placement, drawn switch and sampling cell, step limit
+     - @WTT@
+     - @WSC@
+     - @WFH@
 
-At slow_cold on the extracted array the testbench stops with 'timestep too small' on node
-vin in one of its six frames, in the SAR phase. It stopped so with a largest step of 50 ns
-and of 25 ns, and with 100 Newton iterations a step in place of ten, so the slow_cold figure
-is missing and the case stays listed in ``signoff/pending``. The same testbench ran at
-ss_passives_bcs (ss MOS, 1.08 V, -40 C, bcs resistors and capacitors) on the same array and
-gave 0.014 LSB (crossings record).
+At slow_cold with only the array extracted the testbench stopped with 'timestep too small'
+on node vin in one of its six frames, at the evaluating edge of cycle 23.5. It stopped so
+with a largest step of 50 ns and of 25 ns, and with 100 Newton iterations a step in place of
+ten. The same testbench ran at ss_passives_bcs (ss MOS, 1.08 V, -40 C, bcs resistors and
+capacitors) on the same array and gave 0.014 LSB (crossings record).
+
+The testbench now carries the column's step limit while the StrongARM evaluates (design note
+"Window testbench at slow_cold"). The last row of the table comes from
+``signoff sim signoff/elvsarcolumn.toml window --corner CORNER -j 1`` with that limit, on the
+netlist of commit 9172bc1, where elvs_dac_array, elvs_dac_switch and elvs_sample are all
+extracted. @WTEXT@

@@ -72,6 +72,12 @@ with its amplitude gated by vdda - v(xcol.xsacmp.rst), so it is active from each
 edge to the self-timed reset and silent otherwise. Its capacitor's charge enters the step
 control like any other, which gives about one point a nanosecond in that window and none
 elsewhere, and it loads no node of the circuit. With this step limit, 50 ns and 100 ps edges
-the same two frames read 735 with the charges 0.035 % and 0.054 % above the 1 ns run. The
-window testbench carries the same step limit. The full comparison at every corner is in the
-column testbench record, section 4.
+the same two frames read 735 with the charges 0.057 % and 0.052 % below the 1 ns run, while a
+largest step of 5 ns without it had read them 0.22 % low. The window testbench carries the
+same step limit. The full comparison at every corner is in the column testbench record,
+sections 4 and 5.
+
+The vdda charge is still the trapezoidal sum ``integ i(vdda)`` over each frame. A 1 pF
+capacitor integrating a copy of i(vdda) was tried in its place and read 0.11 % above the 1 ns
+run at tt, most likely because its error bound is relative to the charge of the whole run, so it was not
+kept.
