@@ -21,12 +21,8 @@ vddd  vddd 0 {vdd}
 * ------------------------------------------------------------------------
 * clock through a kit buffer, evaluation on its rising edge
 * ------------------------------------------------------------------------
-* The clock reaches the StrongARM as in the column, through sg13g2_buf_1 on
-* vdda. The sg13g2_buf_2 on vddd used before stopped the run with 'timestep
-* too small' on its internal node at the self-timed reset in about half of
-* the samples at fast_hot.
 vclk  clk_src 0 pulse(0 {vdd} {tck/2} 1n 1n {tck/2-1n} {tck})
-xbclk clk clk_src vdda 0 sg13g2_buf_1
+xbclk clk clk_src vddd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------
 * inputs: x and its replica xr, 4 pF each behind 2 kOhm

@@ -96,7 +96,8 @@ ngspice lowers trtol to 1 for XSPICE devices.
 
 The frame time before and after is given below. Before is the deck of commit 9172bc1 (largest
 step 1 ns, clock edges 1 ns), after is the deck of this section, each run as
-``ELVS_WORKERS=2 signoff sim signoff/elvsarcolumn.toml column --corner CORNER -j 2`` on the
+``ELVS_WORKERS=N signoff sim signoff/elvsarcolumn.toml column --corner CORNER -j N`` (N 4 for
+slow_cold before and after, 2 otherwise) on the
 netlist of commit 9172bc1 (elvs_dac_array, elvs_dac_switch and elvs_sample extracted,
 elvs_sscmp, elvs_mux and elvs_sacmp schematics). frame_cpu_s is the largest CPU time a frame
 of the five runs, and the corner's CPU time adds the five runs and the block-parameter deck.
@@ -114,23 +115,23 @@ before reads 137 s rather than the 112 s measured on a quieter machine.
      - CPU of the corner after (s)
    * - tt
      - 137.7
-     - @TT_FRAME@
+     - 57.3
      - 3,780
-     - @TT_CPU@
+     - 1,741
    * - slow_cold
      - 137.4
-     - @SC_FRAME@
+     - 57.4
      - 3,847
-     - @SC_CPU@
+     - 1,740
    * - fast_hot
      - 105.3
-     - @FH_FRAME@
+     - 57.1
      - 3,109
-     - @FH_CPU@
+     - 1,725
 
-The frame time after is about half of the time before at every corner, and the three corners
-take @SUM_CPU@ core-seconds against 10,736 before. The target of 60 s a frame at tt is
-@TARGET@.
+The frame time after is 42 to 54 % of the time before, and the three corners take 5,206
+core-seconds against 10,736 before. The target of 60 s a frame at tt is
+met, and the other corners take the same time within 0.3 s.
 
 The cost of each part was taken on run01 of tt (offset frame and the 0.487 V frame, 20.7 us,
 2.07 frames), run by hand with the tt header and the netlist above and ``rusage all``. The
@@ -199,22 +200,22 @@ at each corner. The table below gives the result.
      - Offset-frame codes
      - Largest change of a frame's vdda charge
    * - tt
-     - @TT_N@
-     - @TT_SAME@
-     - @TT_OFF@
-     - @TT_DQ@
+     - 27
+     - all
+     - 447 in all six, unchanged
+     - +0.076 %
    * - slow_cold
-     - @SC_N@
-     - @SC_SAME@
-     - @SC_OFF@
-     - @SC_DQ@
+     - 27
+     - all
+     - 447 in all six, unchanged
+     - -0.072 %
    * - fast_hot
-     - @FH_N@
-     - @FH_SAME@
-     - @FH_OFF@
-     - @FH_DQ@
+     - 27
+     - all
+     - 447 in all six, unchanged
+     - +0.053 %
 
-@DQTEXT@ The static codes at each corner are below (after, equal to before).
+Every frame's charge after lies within 0.08 % of before: between -0.001 and +0.076 % at tt, +0.030 and +0.053 % at fast_hot, and -0.072 and -0.046 % at slow_cold. The static codes at each corner are below (after, equal to before).
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +277,7 @@ at each corner. The table below gives the result.
 6 Runs through signoff
 ----------------------
 
-The figures of the runs after are below, each equal to the run before at its corner.
+The figures of the runs after are below. Each equals the run before at its corner, except the power at fast_hot, which follows the charge.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +298,7 @@ The figures of the runs after are below, each equal to the run before at its cor
    * - power_uw
      - 0.936
      - 0.484
-     - 3.381
+     - 3.383 (3.381 before)
    * - code_627mv_after_reset (code_627mv)
      - 1094 (1094)
      - 1094 (1094)

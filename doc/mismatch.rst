@@ -86,9 +86,15 @@ The measured sigma lies 20 % above the estimate at both corners. The estimate co
 mismatch alone, and the kit's mismatch model draws more than that. Both lie within
 the budget of 1.2 mV sigma, the fast_hot figure by a small margin and from 16 samples only.
 The other samples stopped with 'timestep too small' on the internal node of the kit's clock
-buffer, 3 at tt and 14 at fast_hot, with clock edges of 1 ns and a largest step of 0.5 ns. With
-edges of 200 ps, 10 at tt and 14 at fast_hot stopped. These samples stay listed in
-``signoff/pending``.
+buffer, 3 at tt and 14 at fast_hot, with clock edges of 1 ns and a largest step of 0.5 ns.
+
+The clock drive was varied in two more attempts over all 30 samples on commit 9172bc1 (design
+note "elvs_sacmp: offset ramp stops in the clock buffer"). With the column's sg13g2_buf_1 on
+vdda about half of the samples stopped at both corners, and the run was cut after 10 samples at
+tt and 20 at fast_hot. With 5 fF of wire on the clock net 19 samples ran at tt, with a sigma
+of 1.01 mV (-1.8 .. 2.0 mV), and 18 at fast_hot, with 1.21 mV (-1.8 .. 2.2 mV, above the budget), the standard
+deviation with n - 1. Neither change mends the stop, the testbench keeps its clock drive,
+and the failed samples stay listed in ``signoff/pending``.
 
 4 Sub-DAC boundary step against trim code
 -----------------------------------------

@@ -432,9 +432,9 @@ placement that balances each bit's coupling to x the figures are those below.
      - stopped
      - 0.097
    * - balanced placement, drawn switch and sampling cell, step limit
-     - @WTT@
-     - @WSC@
-     - @WFH@
+     - 0.033
+     - 0.027
+     - 0.105
 
 At slow_cold with only the array extracted the testbench stopped with 'timestep too small'
 on node vin in one of its six frames, at the evaluating edge of cycle 23.5. It stopped so
@@ -443,7 +443,13 @@ ten. The same testbench ran at ss_passives_bcs (ss MOS, 1.08 V, -40 C, bcs resis
 capacitors) on the same array and gave 0.014 LSB (crossings record).
 
 The testbench now carries the column's step limit while the StrongARM evaluates (design note
-"Window testbench at slow_cold"). The last row of the table comes from
-``signoff sim signoff/elvsarcolumn.toml window --corner CORNER -j 1`` with that limit, on the
-netlist of commit 9172bc1, where elvs_dac_array, elvs_dac_switch and elvs_sample are all
-extracted. @WTEXT@
+"Window testbench at slow_cold"). The last row of the table is on the netlist of commit 9172bc1, where elvs_dac_array,
+elvs_dac_switch and elvs_sample are all extracted. The tt and fast_hot figures come from
+``signoff sim signoff/elvsarcolumn.toml window --corner CORNER -j 1`` with the step limit. The
+slow_cold figure comes from the same testbench run by hand with signoff's slow_cold header and
+netlist, where it went through all six frames. On that netlist the testbench without the
+step limit no longer stops at slow_cold either: it gave 0.0270 LSB against 0.0268 LSB with
+it, and no window's error moved by more than 0.0002 LSB.
+The same testbench without the step limit, run by hand with signoff's headers at tt and
+fast_hot on that netlist, gave 0.0333 and 0.1049 LSB against 0.0331 and 0.1049 LSB with it,
+and no window's error moved by more than 0.0012 LSB, so the limit changes no figure.
