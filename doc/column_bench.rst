@@ -173,7 +173,9 @@ points and Newton iterations do not depend on the machine's load. The figures ar
      - 33,040
      - 70
 
-With the deck after, a quiet cycle takes 96 time points. About 30 of them fall in each clock
+The last two rows also carried the 1 pF capacitor that integrated i(vdda), which the deck
+after dropped (design note "Column time step while the StrongARM evaluates", section 3), so
+they overstate its cost. With the deck after, a quiet cycle takes 96 time points. About 30 of them fall in each clock
 edge, where the kit buffer's output, loaded by nothing but the bridge into the logic, switches
 in about 20 ps, and about 13 grow the step back to 50 ns. An SAR cycle takes about 470: the
 clock edges with the logic's outputs, the DAC settling, the regeneration and the self-timed
