@@ -173,7 +173,7 @@ points and Newton iterations do not depend on the machine's load. The figures ar
      - 33,040
      - 70
 
-The last two rows also carried the 1 pF capacitor that integrated i(vdda), which the deck
+The second, fourth and fifth rows also carried the 1 pF capacitor that integrated i(vdda), which the deck
 after dropped (design note "Column time step while the StrongARM evaluates", section 3), so
 they overstate its cost. With the deck after, a quiet cycle takes 96 time points. About 30 of them fall in each clock
 edge, where the kit buffer's output, loaded by nothing but the bridge into the logic, switches
