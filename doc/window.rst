@@ -445,9 +445,9 @@ capacitors) on the same array and gave 0.014 LSB (crossings record).
 The testbench now carries the column's step limit while the StrongARM evaluates (design note
 "Window testbench at slow_cold"). The last row of the table is on the netlist of commit 9172bc1, where elvs_dac_array,
 elvs_dac_switch and elvs_sample are all extracted. The tt and fast_hot figures come from
-``signoff sim signoff/elvsarcolumn.toml window --corner CORNER -j 1`` with the step limit. The
-slow_cold figure comes from the same testbench run by hand with signoff's slow_cold header and
-netlist, where it went through all six frames. On that netlist the testbench without the
+``signoff sim signoff/elvsarcolumn.toml window --corner CORNER -j 1`` with the step limit. At
+slow_cold the same command on commit 6b20ca3 went through all six frames and gave 0.0268 LSB,
+as the run by hand with signoff's slow_cold header and netlist had. On that netlist the testbench without the
 step limit no longer stops at slow_cold either: it gave 0.0270 LSB against 0.0268 LSB with
 it, and no window's error moved by more than 0.0002 LSB.
 The same testbench without the step limit, run by hand with signoff's headers at tt and
