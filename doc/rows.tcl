@@ -43,15 +43,16 @@ set configurations {elvsarcolumn elvs_dac_array}
 
 # Where each bench's figures come from
 set sources {
-    column "schematic, DAC and sampling cells extracted"
-    noise  "schematic, DAC and sampling cells extracted"
-    sacmp  "schematic"
-    sscmp  "schematic"
-    model  "model"
-    trim   "model, DAC and sampling cells extracted"
-    array  "extracted"
-    logic  "RTL in Icarus"
-    flow   "routed in OpenROAD"
+    column   "schematic, DAC and sampling cells extracted"
+    noise    "schematic, DAC and sampling cells extracted"
+    sacmp    "schematic"
+    sscmp    "schematic"
+    model    "model"
+    trim     "model, DAC and sampling cells extracted"
+    array    "extracted"
+    dac_step "DAC, switch and sampling cells extracted"
+    logic    "RTL in Icarus"
+    flow     "routed in OpenROAD"
 }
 
 # ------------------------------------------------------------------------
@@ -76,7 +77,7 @@ proc toml_value {text} {
     return $text
 }
 
-proc read_limits {path} {
+proc read_limits {path {need_corners 1}} {
     set corners {}
     set rows {}
     set table ""
@@ -106,7 +107,7 @@ proc read_limits {path} {
             lset rows end $row
         }
     }
-    if {![llength $corners] || ![llength $rows]} {
+    if {$need_corners && (![llength $corners] || ![llength $rows])} {
         fail "$path holds no corners or no rows"
     }
     return [list $corners $rows]
@@ -231,6 +232,9 @@ foreach name $configurations {
     set report [read_report $option(-reports) $name]
     set values [read_values $option(-reports) $name]
     lassign [read_limits [file join $root signoff $name.limits.toml]] corners rows
+
+    # the project's own rows follow the locked ones
+    lappend rows {*}[lindex [read_limits [file join $root signoff $name.toml] 0] 1]
     if {![llength $header_corners]} {
         set header_corners $corners
     } elseif {$corners ne $header_corners} {
