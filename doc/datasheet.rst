@@ -227,9 +227,10 @@ line through the first and the last static code.
    * - az_stability
      - phase margin of the auto-zero loop
    * - dnl
-     - largest DNL magnitude over 10 mismatch samples at tt, real-number model
+     - largest DNL magnitude from the transition levels, 10 mismatch samples at every corner,
+       real-number model
    * - missing_codes
-     - codes never produced on a ramp from 0.19 to 1.01 V, 10 mismatch samples at tt, model
+     - codes never produced from 0.19 to 1.01 V, 10 mismatch samples at every corner, model
    * - trim
      - step error at the sub-DAC boundary with the trim code that the procedure picks from
        model codes, 10 mismatch samples, tt
@@ -242,6 +243,9 @@ line through the first and the last static code.
    * - array_trim
      - extracted elvs_dac_array alone, smallest step error over the eight trim codes, 10
        mismatch samples, tt
+   * - dac_boundary_step
+     - the project's own row: step error at the sub-DAC boundary at trim code 3, the column's
+       code, on the extracted array, switches and sampling cell, every corner
 
 4.3 Results
 ~~~~~~~~~~~
@@ -258,7 +262,8 @@ noise. Stretch rows are printed and gate nothing.
 .. include:: rows.rst
 
 Every row of the table was met in that run. Its SIGNOFF OPEN comes from one planted fault
-listed in section 8. The Cs fault planted in the schematic of elvs_sample alone no longer moves
+listed in section 8. The planted half-bridge fault of the array is caught by the row
+dac_boundary_step, a transient of a few seconds a corner, in place of the ten-sample trim row. The Cs fault planted in the schematic of elvs_sample alone no longer moves
 the noise row, because the column simulates the drawn cell. LVS of the array configuration
 catches the same patch, and the Cs fault drawn into the layout and the schematic together is
 caught by the noise row.
@@ -281,7 +286,7 @@ caught by the noise row.
    DNL and INL against code from the same run (model). The dashed lines mark the DNL limit
    of 0.9 LSB. DNL is taken from the transition levels, each placed within 1/64 LSB by
    bisection, and INL is the error of each code's lower transition against
-   0.2 V + (k - 1/2) LSB.
+   0.2 V + (k - 1/2) LSB after an endpoint fit through codes 1 and 2046.
 
 5 Trim procedure
 ----------------
@@ -428,8 +433,11 @@ The trim bench feeds the procedure codes from the real-number model with its noi
 takes the boundary step of each trim code from the DAC weights that block simulations print.
 A part that the procedure refuses for its transfer (inputs outside the input range, codes at
 the planned inputs less than 4 apart, or a move of more than 12 LSB) counts with the largest
-step error of its eight codes, because it leaves the tester untrimmed. The curve below is the result at tt in mismatch
-sample 1.
+step error of its eight codes, because it leaves the tester untrimmed. The DAC weights come
+from AC analyses at the operating point, and at tt without mismatch they read the step at trim
+code 3 about 0.024 LSB below the extracted array's own transient step (0.949 against 0.973
+LSB, both in the record elvs_dac_array, section 5), so the trim row's figure errs on the side of a larger step error. The curve below is the
+result at tt in mismatch sample 1.
 
 .. figure:: plots/trim_step.png
    :width: 640
@@ -438,7 +446,7 @@ sample 1.
    in the clean-clone CI run of section 4.3, tt, mismatch sample 1, DAC weights from block
    simulations of the extracted array, switches and sampling cell, trim code picked from model
    codes). The shaded band is the trim limit of 0.5 LSB about 1 LSB. The procedure picked
-   code 3, whose step is 0.962 LSB.
+   code 3, whose step is 0.935 LSB.
 
 6 Layout
 --------

@@ -285,5 +285,5 @@ Each is covered by the test or run in the last column.
      - hides a DNL error
      - steps at 15/16, 63/64, 127/128, 191/192, 255/256, 319/320 and 447/448 on the extracted
        cells at every corner, each beside the step of the superposed bit weights of the same run
-     - the dac_step testbench at every corner (DAC array record, section 5) and the row
+     - the dac_step testbench at every corner (record elvs_dac_array, section 5) and the row
        dac_boundary_step, which catches the planted half-bridge fault

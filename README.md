@@ -62,34 +62,42 @@ were schematics. Rows that are not met, and parts not yet built, are listed in
 `signoff/pending`. Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of
 the simulated capacitances, because ngspice devices are silent in transient.
 
-The figures in the table come from `.ci/run` on a clean clone of commit 3b18585 with an empty
+The figures in the table come from `.ci/run` on a clean clone of commit 809d32f with an empty
 HOME (`signoff run signoff/elvsarcolumn.toml`, every row met). elvs_dac_array, elvs_dac_switch
 and elvs_sample are their extracted layouts in every bench. elvs_sscmp, elvs_mux and elvs_sacmp
 are schematics with estimated wire loads, so signoff labels the rows as met on the schematic.
 The wires between the drawn cells are neither drawn nor estimated yet, because the column joins
 the three extracted cells by node name, so the extracted figures lack the capacitance of those
-links.
-The model rows run the real-number model with block parameters that the same bench simulated
-at the same corner and sample. The noise stretch row is missed at fast_hot (0.990 LSB), and the
-power stretch row is met.
+links. The model rows run the real-number model with block parameters that the same bench
+simulated at the same corner and sample, and DNL and missing codes come from the transition
+levels of the noise-free model over 10 samples at every corner. The noise stretch row is
+missed at fast_hot (0.990 LSB), and the power stretch row is met.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.932 | 1.025 | 0.848 |
 | code change with the ramp 40 mV high or low (LSB) | 1 | 1 | 0 | 1 |
 | code change after a reset asserted mid-frame (LSB) | no row | 0 | 0 | 0 |
-| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.936 | 0.484 | 3.381 |
+| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.936 | 0.484 | 3.383 |
 | model against transistors, 12 static codes (LSB) | 2 | 1 | 1 | 1 |
 | input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.753 | 0.548 | 0.990 |
 | StrongARM input noise (uV rms) | 400 | 136.9 | 98.1 | 180.8 |
 | auto-zero settling from either rail (mV) | 2 | 0 | 0 | 0 |
 | auto-zero loop phase margin (deg) | 60 min | 91.8 | 96.5 | 91.3 |
-| DNL after trim, model, worst of 10 samples (LSB) | 0.9 | 0.25 | | |
-| missing codes, model, 10 samples | 0 | 0 | | |
-| boundary step error at the picked trim code, 10 samples (LSB) | 0.5 at tt | 0.0725 | | |
+| DNL after trim, model, worst of 10 samples (LSB) | 0.9 | 0.328 | 0.313 | 0.359 |
+| missing codes, model, 10 samples | 0 | 0 | 0 | 0 |
+| boundary step error at the picked trim code, 10 samples (LSB) | 0.5 at tt | 0.0999 | | |
+| boundary step error at trim code 3, extracted DAC cells (LSB, project row) | 0.5 | 0.027 | 0.016 | 0.040 |
 | failures of the logic bench around the model (RTL, Icarus) | 0 | 0 | | |
 | outputs unknown after reset (RTL, Icarus) | 0 | 0 | | |
 | drawn array with drawn switches and sampling cell: boundary step error at the best trim code, 10 samples (LSB) | 0.5 at tt | 0.0875 | | |
+
+The trim row's boundary step is taken from the DAC weights of the block-parameter deck, which
+are AC analyses at the operating point. At tt without mismatch they read the step at trim code
+3 about 0.024 LSB below the extracted cells' own transient step (`doc/elvs_dac_array.rst`,
+section 5), so that row errs on the side of a larger error. The DAC step testbench compares
+the transistors' step at every major carry of the SAR code with the superposed bit weights of
+the same run, and they agree within 0.0013 LSB at every corner.
 
 elvs_ctrl goes through the kit's stock OpenROAD flow (`flow/elvs_ctrl.tcl`, the flow bench of
 the same run). It routes with no violation into 574 cells and 9075.6 um2 of sg13g2_stdcell at
@@ -98,18 +106,20 @@ corner and the worst hold slack 0.086 ns at the fast one. Its power at 3.2 MHz i
 the slow corner and 33.7 uW at the fast one, so the logic takes more than the 0.48 to 3.38 uW of
 the analog column.
 
-The fault check of that run caught the planted half-bridge fault of the array (trim row), the
-Cs fault drawn into the sampling cell (noise row) and the correction-constant fault (logic
-bench). The Cs fault planted in the schematic of elvs_sample alone is no longer caught by the
-noise row, because the column simulates the drawn cell. It is listed in `signoff/pending`,
-which makes the verdict SIGNOFF OPEN, and the same patch is caught by LVS in
-`signoff run signoff/elvs_dac_array.toml`, whose verdict is SIGNOFF PASS.
+The fault check of that run caught the planted half-bridge fault of the array (row
+dac_boundary_step, a transient of a few seconds a corner), the Cs fault drawn into the sampling
+cell (noise row) and the correction-constant fault (logic bench). The Cs fault planted in the
+schematic of elvs_sample alone is no longer caught by the noise row, because the column
+simulates the drawn cell. It is listed in `signoff/pending`, which makes the verdict SIGNOFF
+OPEN, and the same patch is caught by LVS in `signoff run signoff/elvs_dac_array.toml`, whose
+verdict is SIGNOFF PASS.
 
 The schematic column (every cell a schematic, the array without wire loads) gave a static error
 of 0.777 LSB at tt and 0.359 LSB at fast_hot, a ramp-shift change of 1 LSB at both, and 0.932
 and 3.382 uW (`signoff sim signoff/elvsarcolumn.toml column --schematic`, with a largest step of
-50 ns and clock edges of 100 ps). Its slow_cold run stopped with 'timestep too small', which
-set the column testbench back to a 1 ns step (`doc/column_bench.rst`).
+50 ns and clock edges of 100 ps). Its slow_cold run stopped with 'timestep too small'. That
+setting without the step limit of section 7 converts wrongly at slow_cold on today's netlist
+(`doc/column_bench.rst`), so the schematic figures above are kept only as a record.
 
 The twelve static inputs convert at tt to the codes below (CI run above, extracted). The ideal
 code is (vin - 0.2 V) / 390.625 uV, and the offset frame read 447 at every corner against an
@@ -118,7 +128,7 @@ ideal 448. The model row is the real-number model with noise off in the same col
 | vin (V) | 0.205 | 0.298 | 0.365 | 0.431 | 0.487 | 0.553 | 0.627 | 0.685 | 0.747 | 0.833 | 0.901 | 0.995 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | code | 12 | 251 | 423 | 592 | 735 | 904 | 1094 | 1243 | 1402 | 1622 | 1796 | 2038 |
-| model | 12 | 250 | 422 | 591 | 735 | 904 | 1094 | 1243 | 1402 | 1622 | 1797 | 2038 |
+| model | 13 | 251 | 423 | 592 | 736 | 905 | 1095 | 1243 | 1402 | 1623 | 1797 | 2038 |
 | ideal | 12.8 | 250.9 | 422.4 | 591.4 | 734.7 | 903.7 | 1093.1 | 1241.6 | 1400.3 | 1620.5 | 1794.6 | 2035.2 |
 
 The block records are listed below. Their testbenches are run by hand with `make sim
@@ -131,6 +141,9 @@ BENCH=NAME CORNER=CORNER` or by the sweep targets of section 6.
 | `doc/column_bench.rst` | the column testbench, its reset case and its step control |
 | `doc/crossings.rst` | every block at the range crossings and with passives against transistors |
 | `doc/mismatch.rst` | coarse trip error, StrongARM offset, trim coverage and the column over fixed seeds |
+| `doc/params.rst` | the block-parameter deck of the model, its testbenches and run time |
+| `doc/linearity.rst` | the model's DNL and missing codes from transition levels |
+| `doc/cpu.rst` | the CPU time of the sign-off by bench, before and after the cuts |
 | `doc/design_review.rst` | the plan's review findings and what covers each |
 | `doc/datasheet.rst` | the datasheet: pins, frame, every row at every corner, the trim procedure for the tester, the layout and the logic |
 
@@ -186,8 +199,9 @@ Convert the static inputs on the transistor column at typical and print their co
 
     make column
 
-Run the tests (Tcl measurement tests, RTL testbenches around an ideal converter and around the
-real-number model, the reset test, and the trim procedure's tests):
+Run the tests (Tcl tests of the column measurements, the model's DNL measurement and the
+block-parameter readings, RTL testbenches around an ideal converter and around the real-number
+model, the reset test, and the trim procedure's tests):
 
     make test
 
@@ -195,6 +209,11 @@ Write the datasheet's tables from the reports of the last `signoff run`, and its
 model and trim benches run with `make sim BENCH=model` and `make sim BENCH=trim`:
 
     make datasheet RUN="description of the run"
+
+The CPU table of `doc/cpu.rst` is written from the run folders of the last sign-off, with the
+core-seconds and wall seconds that `/usr/bin/time` printed around `.ci/run`:
+
+    tclsh doc/cpu.tcl -run "description of the run" -total CORE_SECONDS -wall SECONDS
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` installs
 what it needs, runs the tests and then the sign-off, as CI does. The runs too long for CI are
@@ -204,16 +223,22 @@ samples at every corner, and the column at tt over three seeds).
 
 ## 7 Run time
 
-One frame of the column takes 114.0 s of CPU time at tt (frame_cpu_s of the CI run above, the
-user and system time of ngspice divided by the frames of a run, with the machine fully loaded),
-with a largest step of 1 ns. A largest step of 50 ns with clock edges of 100 ps cut it by about
-40 % at tt, but that setting, and steps of 20 and 10 ns, stopped with 'timestep too small' at
-slow_cold, so the column keeps the 1 ns step and the frame time is not cut (listed in
-`signoff/pending`).
+`.ci/run` took 8,619 core-seconds (8,556 s user and 63 s system under `/usr/bin/time`) and
+20 min 6 s of wall time on 8 cores, on a clean clone of commit 809d32f with an empty HOME and a
+read-only copy of the shared folder beside it. The budget is 12,000 core-seconds and 30 minutes.
+`signoff run signoff/elvsarcolumn.toml` spent 1,099 s of wall time on its spec check and 75 s on
+its four planted faults. The CPU record (`doc/cpu.rst`) splits the run by bench and corner, and
+gives the parts before the cuts, when the run of commit d0835d8 took about 19,000 core-seconds
+and 56 minutes.
 
-`.ci/run` took 3225 s on 8 cores on a clean clone of commit 3b18585 with an empty HOME and a
-read-only copy of the shared folder beside it. `signoff run signoff/elvsarcolumn.toml` spent
-2035 s on its spec check and 1156 s on its four planted faults. The spec check runs the
-block-parameter deck of the model in the column bench at each corner and in the model and trim
-benches over 10 samples each (about 5 min of CPU a run), and the array fault reruns the
-ten-sample trim row. This is well over the 30 minutes aimed at.
+The column runs with a largest step of 50 ns and clock edges of 100 ps, and a behavioural source
+on an isolated capacitor holds the step near 1 ns while the StrongARM evaluates, because a
+longer step across the onset of its regeneration flips its hold latch at slow_cold
+(`doc/column_bench.rst`). Every code and offset-frame code is unchanged against the deck with a
+1 ns step, and every frame's vdda charge lies within 0.08 % of it, at every corner. Its three
+corners took 5,308 core-seconds in the run above against 10,736 before. One frame takes 56 s
+of CPU at tt (frame_cpu_s, the largest of the runs, `signoff sim signoff/elvsarcolumn.toml
+column --corner tt` on commit 6b20ca3 with its six simulations at once), and 62.9 to 66.8 s at the
+three corners in the CI run above, where about 20 processes shared the 8 cores. The
+block-parameter deck takes 21 to 34 s a run against about 190 s before, and the longest run of
+the model in Icarus 8 s against 18 s.
