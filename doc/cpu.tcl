@@ -7,39 +7,20 @@ package require json
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here script.tcl]
+set script::name cpu
 source [file join $root scripts measure.tcl]
-
-proc fail {message} {
-    puts stderr "cpu: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # ------------------------------------------------------------------------
 # options
 # ------------------------------------------------------------------------
-array set option [list \
+array set option [script::options [list \
     -reports [file join $root build signoff] \
     -run     "" \
     -total   "" \
     -wall    "" \
-    -out     [file join $here cpu_table.rst]]
+    -out     [file join $here cpu_table.rst]] $argv]
 
-if {[llength $argv] % 2} {
-    fail "options come in pairs: [join [lsort [array names option]] {, }]"
-}
-foreach {name value} $argv {
-    if {![info exists option($name)]} {
-        fail "unknown option $name; known are [join [lsort [array names option]] {, }]"
-    }
-    set option($name) $value
-}
 foreach name {-run -total -wall} {
     if {$option($name) eq ""} {
         fail "give $name: the run, and the core-seconds and wall seconds that /usr/bin/time printed around .ci/run"

@@ -8,36 +8,16 @@ package require csv
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-
-proc fail {message} {
-    puts stderr "rows: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $here script.tcl]
+set script::name rows
 
 # ------------------------------------------------------------------------
 # options
 # ------------------------------------------------------------------------
-array set option [list \
+array set option [script::options [list \
     -reports [file join $root build signoff] \
     -run     "in the working tree" \
-    -out     $here]
-
-if {[llength $argv] % 2} {
-    fail "options come in pairs: [join [lsort [array names option]] {, }]"
-}
-foreach {name value} $argv {
-    if {![info exists option($name)]} {
-        fail "unknown option $name; known are [join [lsort [array names option]] {, }]"
-    }
-    set option($name) $value
-}
+    -out     $here] $argv]
 
 set configurations {elvsarcolumn elvs_dac_array}
 

@@ -6,32 +6,19 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
+source [file join $root doc script.tcl]
+set script::name plots
 
 # ------------------------------------------------------------------------
 # options
 # ------------------------------------------------------------------------
 set model [file join $root build signoff elvsarcolumn.sim.model spec model tt]
-array set option [list \
+array set option [script::options [list \
     -transfer  [file join $model transfer.csv] \
     -linearity [file join $model linearity.csv] \
     -trim      [file join $root build signoff elvsarcolumn.sim.trim spec trim tt command.log] \
     -layout    [file join $root build layout] \
-    -out       $here]
-
-if {[llength $argv] % 2} {
-    fail "options come in pairs: [join [lsort [array names option]] {, }]"
-}
-foreach {name value} $argv {
-    if {![info exists option($name)]} {
-        fail "unknown option $name; known are [join [lsort [array names option]] {, }]"
-    }
-    set option($name) $value
-}
+    -out       $here] $argv]
 
 # ------------------------------------------------------------------------
 # inputs
