@@ -295,9 +295,14 @@ In a column run outside the project's own cases, which has not been repeated her
 near a coarse boundary whose SAR code in its own window sits one below the carry at 320 read
 1 LSB lower in that window than in both neighbouring windows (SAR codes near 191 and 447) at
 every corner. The static steps above do not explain this, because the three carries
-step alike and by less than 0.11 LSB from 1 LSB. The cause lies in what the static testbench
-leaves out, such as the settling of a SAR cycle, the StrongARM's decision and kickback on x,
-or the window's tap levels, and it has not been found yet.
+step alike and by less than 0.11 LSB from 1 LSB. The held-charge path does not explain it
+either. A copy of the window testbench with the inputs 0.3499 and 0.5499 V, whose SAR codes are
+319 in their own windows 2 and 6 and 191 and 447 in the neighbours, in place of 0.348 and
+0.448 V, was run with `signoff sim` on commit d702e8a at every corner (the copy is not
+committed). Its forced SAR trajectory and fractional residue gave errors that agree between
+the three windows of each input within 0.033 LSB at tt, 0.027 LSB at slow_cold and 0.076 LSB
+at fast_hot. That leaves the parts that the copy does not simulate, the StrongARM's own
+decisions and the coarse decision of the frame, and the cause has not been found.
 
 The model takes its weights from AC analyses of the same extracted cells at their operating
 point (block-parameter deck), not from this transient. At tt without mismatch those weights
