@@ -28,6 +28,7 @@ module elvs_sscmp
     real slope;
     real ramp_last;
     real time_last;
+    bit  rose_last;
     real trip_level;
 
     initial begin
@@ -41,6 +42,7 @@ module elvs_sscmp
         slope      = 0.0;
         ramp_last  = ramp;
         time_last  = $realtime;
+        rose_last  = 1'b0;
         trip_level = 1.0e9;
     end
 
@@ -61,12 +63,15 @@ module elvs_sscmp
         trip_level = vin_az + offset_az + delay_az * slope;
     end
 
-    // The ramp's slope is read from its own rising steps, in V/s, and a fall
-    // (the ramp's return) is not a slope. The output then rises where the
-    // ramp has passed the held input plus the offset by delay times slope.
+    // The ramp's slope is read from two rising steps in a row, in V/s. The
+    // first rise of a frame follows the ramp's return, whose interval is no
+    // slope, so that rise keeps the slope of the frame before. The output
+    // then rises where the ramp has passed the held input plus the offset
+    // by delay times slope.
     always @(ramp) begin
-        if (ramp > ramp_last && $realtime > time_last)
+        if (ramp > ramp_last && rose_last && $realtime > time_last)
             slope = (ramp - ramp_last) / (($realtime - time_last) * 1.0e-9);
+        rose_last  = ramp > ramp_last;
         ramp_last  = ramp;
         time_last  = $realtime;
         trip_level = vin_az + offset_az + delay_az * slope;
