@@ -2,6 +2,7 @@
 # script.tcl   shared helpers of the datasheet scripts
 # ------------------------------------------------------------------------
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts pool.tcl]
 
 namespace eval script {
     variable name script
@@ -11,13 +12,6 @@ proc script::fail {message} {
     variable name
     puts stderr "$name: $message"
     exit 1
-}
-
-proc script::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Options as -name value pairs over their defaults, as a list for array set
@@ -36,4 +30,4 @@ proc script::options {defaults arguments} {
 }
 
 interp alias {} fail {} script::fail
-interp alias {} slurp {} script::slurp
+interp alias {} slurp {} pool::slurp
