@@ -62,7 +62,7 @@ were schematics. Rows that are not met, and parts not yet built, are listed in
 `signoff/pending`. Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of
 the simulated capacitances, because ngspice devices are silent in transient.
 
-The figures in the table come from `.ci/run` on a clean clone of commit 809d32f with an empty
+The figures in the table come from `.ci/run` on a clean clone of commit f468624 with an empty
 HOME (`signoff run signoff/elvsarcolumn.toml`, every row met). elvs_dac_array, elvs_dac_switch
 and elvs_sample are their extracted layouts in every bench. elvs_sscmp, elvs_mux and elvs_sacmp
 are schematics with estimated wire loads, so signoff labels the rows as met on the schematic.
@@ -223,22 +223,26 @@ samples at every corner, and the column at tt over three seeds).
 
 ## 7 Run time
 
-`.ci/run` took 8,619 core-seconds (8,556 s user and 63 s system under `/usr/bin/time`) and
-20 min 6 s of wall time on 8 cores, on a clean clone of commit 809d32f with an empty HOME and a
+`.ci/run` took 10,186 core-seconds (10,113 s user and 73 s system under `/usr/bin/time`) and
+23 min 24 s of wall time on 8 cores, on a clean clone of commit f468624 with an empty HOME and a
 read-only copy of the shared folder beside it. The budget is 12,000 core-seconds and 30 minutes.
-`signoff run signoff/elvsarcolumn.toml` spent 1,099 s of wall time on its spec check and 75 s on
-its four planted faults. The CPU record (`doc/cpu.rst`) splits the run by bench and corner, and
-gives the parts before the cuts, when the run of commit d0835d8 took about 19,000 core-seconds
-and 56 minutes.
+`signoff run signoff/elvsarcolumn.toml` spent 1,287 s of wall time on its spec check and 86 s on
+its four planted faults. An earlier clean-clone run of commit 809d32f, whose benches differ only
+in the coarse comparator's model, took 8,619 core-seconds and 20 min 6 s, so the machine's
+speed alone moves the figure by about 18 %. The CPU record (`doc/cpu.rst`) splits the run by
+bench and corner, and gives the parts before the cuts, when the run of commit d0835d8 took
+about 19,000 core-seconds and 56 minutes.
 
 The column runs with a largest step of 50 ns and clock edges of 100 ps, and a behavioural source
 on an isolated capacitor holds the step near 1 ns while the StrongARM evaluates, because a
 longer step across the onset of its regeneration flips its hold latch at slow_cold
 (`doc/column_bench.rst`). Every code and offset-frame code is unchanged against the deck with a
 1 ns step, and every frame's vdda charge lies within 0.08 % of it, at every corner. Its three
-corners took 5,308 core-seconds in the run above against 10,736 before. One frame takes 56 s
-of CPU at tt (frame_cpu_s, the largest of the runs, `signoff sim signoff/elvsarcolumn.toml
-column --corner tt` on commit 6b20ca3 with its six simulations at once), and 62.9 to 66.8 s at the
-three corners in the CI run above, where about 20 processes shared the 8 cores. The
-block-parameter deck takes 21 to 34 s a run against about 190 s before, and the longest run of
-the model in Icarus 8 s against 18 s.
+corners took 6,387 core-seconds in the run of f468624 and 5,308 in the run of 809d32f, against
+10,736 before and a share of 6,000. One frame takes 56 s of CPU at tt (frame_cpu_s, the largest
+of the runs, `signoff sim signoff/elvsarcolumn.toml column --corner tt` on commit 6b20ca3 with
+its six simulations at once), 62.9 to 66.8 s at the three corners in the run of 809d32f and
+75.6 to 81.9 s in the run of f468624, where about 20 processes shared the 8 cores. The frame
+time and the column's share stay listed in `signoff/pending`. The block-parameter deck takes 21
+to 34 s a run against about 190 s before, and the longest run of the model in Icarus 8 s
+against 18 s.
