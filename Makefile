@@ -28,15 +28,24 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ------------------------------------------------------------------------
 # layout
 # ------------------------------------------------------------------------
-DRAWN := elvs_dac_array elvs_dac_switch elvs_sample
+# Every leaf cell has its own script, and elvs_core places their layouts.
+LEAVES := $(filter-out elvs_core,$(patsubst layout/%.tcl,%,$(wildcard layout/elvs_*.tcl)))
+DRAWN  := $(LEAVES) $(if $(wildcard layout/elvs_core.tcl),elvs_core)
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+# Magic exits 0 after an error in a batch script, so the rule removes its
+# target first and asks for the script's last line, which names the cell.
+build/layout/%.gds: layout/%.tcl layout/frame.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	    layout/$*.tcl < /dev/null
+	@rm -f $@ build/layout/$*.log
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || (cat build/layout/$*.log && false)
+	@grep -q '^$*: [0-9.]* x [0-9.]* um$$' build/layout/$*.log || \
+	    (cat build/layout/$*.log && echo "$@: the script stopped before its end" && rm -f $@ && false)
 	@test -s $@
+
+build/layout/elvs_core.gds: $(LEAVES:%=build/layout/%.gds)
 
 # ------------------------------------------------------------------------
 # logic
