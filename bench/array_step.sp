@@ -39,13 +39,16 @@ vb8 b8 0 pwl 0 0 800n 0 801n {vdd}
 * array with its switches, and the sampling capacitor as the load of x
 * ------------------------------------------------------------------------
 xdsw x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 trim0 trim1 trim2 s_xrst vcm
-+ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda 0 elvs_dac_switch
-xdar x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 0 elvs_dac_array
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda 0
++ 0 0 0 0 0 0 0 0 0 0 elvs_dac_switch
+xdar x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 elvs_dac_array
 
 * s held on vcm, as in the conversion
 vtrk  s_trk  0 0
 vhold s_hold 0 {vdd}
-xsmp vcm x xr vcm s_trk s_xrst s_hold vcm vdda 0 elvs_sample
+xsmp vcm x xr vcm s_trk s_xrst s_hold vcm vdda 0
++ 0 0 0 0 0 0 0 elvs_sample
 
 * ------------------------------------------------------------------------
 * trim search

@@ -42,10 +42,13 @@ vwb8  wb8  0 0
 vwtr0 wtr0 0 {vdd}
 vwtr1 wtr1 0 {vdd}
 vwtr2 wtr2 0 0
-xwsmp vcm wx wxr vcm wtrk wrst whold wref vdda 0 elvs_sample
+xwsmp vcm wx wxr vcm wtrk wrst whold wref vdda 0
++ 0 0 0 0 0 0 0 elvs_sample
 xwsw  wx wl wvrl wvrh wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wtr0 wtr1 wtr2 wrst vcm
-+ wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wt0 wt1 wt2 vdda 0 elvs_dac_switch
-xwar  wx wl wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wvrl wt0 wt1 wt2 0 elvs_dac_array
++ wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wt0 wt1 wt2 vdda 0
++ 0 0 0 0 0 0 0 0 0 0 elvs_dac_switch
+xwar  wx wl wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wvrl wt0 wt1 wt2 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 elvs_dac_array
 xwsa  wx wxr wclk wsap wsan vdda 0 elvs_sacmp
 
 * x, xr and l float once the reset is released. These resistors set

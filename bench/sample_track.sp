@@ -20,8 +20,10 @@ cdown vin_down 0 1p
 vtrk  trk  0 {vdd}
 vxrst xrst 0 {vdd}
 vhold hold 0 0
-xup   vin_up   x_up   xr_up   vcm trk xrst hold vcm vdda 0 elvs_sample
-xdown vin_down x_down xr_down vcm trk xrst hold vcm vdda 0 elvs_sample
+xup   vin_up   x_up   xr_up   vcm trk xrst hold vcm vdda 0
++ 0 0 0 0 0 0 0 elvs_sample
+xdown vin_down x_down xr_down vcm trk xrst hold vcm vdda 0
++ 0 0 0 0 0 0 0 elvs_sample
 
 .tran 1n 620n
 .meas tran s_up   find v(xup.s)   at=610n

@@ -1,47 +1,45 @@
 # ------------------------------------------------------------------------
 # elvs_dac_switch.tcl   bottom-plate switches of the DAC in Magic
 # ------------------------------------------------------------------------
-# One slice per bit stands in a row, with the trim slices and the l reset
-# stack among them. From the top edge down: the pins p0 .. p8, t0 .. t2,
-# x and l on Metal2, the vss rail over a substrate tap, the upper p bars,
-# the NMOS row with the x and t bars of the trim slices, a channel that
-# holds the rails vcm, vrh and vrl and the gate wiring, the PMOS row in
-# one n-well, the lower p bars, the vdda rail over a well tap, and the
-# pins b0 .. b8, trim0 .. trim2 and s_xrst on the bottom edge. The rails
-# run on Metal3 over the whole width. The cell sits under elvs_dac_array.
-# Everything is written to build/layout.
+source layout/frame.tcl
 
 # ------------------------------------------------------------------------
 # sizes (um)
 # ------------------------------------------------------------------------
 # Heights of the horizontal bands, from the bottom edge up
 set y_vdda      0.8
-set y_pbar_lo   2.0
-set y_ptop      7.7
+set y_p_bar_low   2.0
+set y_pmos_top      7.7
 set y_vrl       8.6
 set y_vrh       9.9
 set y_vcm      11.0
-set y_nbot     11.9
-set y_tbar     13.0
-set y_xbar     14.0
-set y_pbar_hi  17.6
+set y_nmos_bottom     11.9
+set y_trim_bar     13.0
+set y_x_bar     14.0
+set y_p_bar_high  17.6
 set y_vss      19.7
-set height     20.6
+
+# The band above the vss rail takes t, x and l across to the array's ports.
+set y_x_jog    20.8
+set y_l_jog    24.3
+set height     25.6
+array set y_trim_jog {0 21.5 1 22.3 2 23.1}
+set y_xrst      4.6
 
 # M1 links of the gate wiring in the channel
-set y_link_b    8.6
-set y_link_bb   9.2
+set y_link    8.6
+set y_link_inverted   9.2
 
-set rail_w      1.0
-set vcm_w       0.6
-set bar_w       0.8
-set tbar_w      0.4
-set xbar_w      0.3
-set strap_w     0.8
-set col_w       0.2
-set link_w      0.26
-set spine_w     0.26
-set tap_w       0.16
+set rail_width      1.0
+set vcm_width       0.6
+set bar_width       0.8
+set trim_bar_width      0.4
+set x_bar_width      0.3
+set strap_width     0.8
+set column_width       0.2
+set link_width      0.26
+set spine_width     0.26
+set tap_width       0.16
 
 # Gaps beside the inverter column (they hold the input and bb wires) and
 # the margin of a slice on each side. The trim slices have a wider gap on
@@ -52,7 +50,7 @@ set margin      0.35
 set reset_pitch 1.2
 
 set nwell_y0    0.2
-set nwell_over  0.31
+set nwell_overlap  0.31
 
 # ------------------------------------------------------------------------
 # helpers
@@ -72,7 +70,7 @@ proc centred {layer xc yc w h} {
 
 # ports take the schematic's order
 set port_order {x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 trim0 trim1 trim2 s_xrst vcm
-    p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss}
+    p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss vref0 trk hold saclk outp outn az selramp ssen ss_out}
 
 proc pin {name layer x y} {
     global port_order
@@ -85,9 +83,9 @@ proc pin {name layer x y} {
 
 # A vertical wire of one column width on Metal2
 proc column {x y0 y1} {
-    global col_w
-    rect m2 [expr {$x - $col_w / 2.0}] [expr {min($y0, $y1)}] \
-        [expr {$x + $col_w / 2.0}] [expr {max($y0, $y1)}]
+    global column_width
+    rect m2 [expr {$x - $column_width / 2.0}] [expr {min($y0, $y1)}] \
+        [expr {$x + $column_width / 2.0}] [expr {max($y0, $y1)}]
 }
 
 # A via of rows x cols cuts: the cut box is 0.2 um for one cut and 0.41 um
@@ -106,16 +104,16 @@ proc via {type x y {rows 1} {cols 1}} {
 
 # A horizontal M1 wire of link width
 proc link {x0 x1 y} {
-    global link_w
-    rect m1 [expr {min($x0, $x1)}] [expr {$y - $link_w / 2.0}] \
-        [expr {max($x0, $x1)}] [expr {$y + $link_w / 2.0}]
+    global link_width
+    rect m1 [expr {min($x0, $x1)}] [expr {$y - $link_width / 2.0}] \
+        [expr {max($x0, $x1)}] [expr {$y + $link_width / 2.0}]
 }
 
 # A vertical M1 wire from a gate contact into the channel
 proc spine {x y0 y1} {
-    global spine_w
-    rect m1 [expr {$x - $spine_w / 2.0}] [expr {min($y0, $y1)}] \
-        [expr {$x + $spine_w / 2.0}] [expr {max($y0, $y1)}]
+    global spine_width
+    rect m1 [expr {$x - $spine_width / 2.0}] [expr {min($y0, $y1)}] \
+        [expr {$x + $spine_width / 2.0}] [expr {max($y0, $y1)}]
 }
 
 # ------------------------------------------------------------------------
@@ -133,7 +131,7 @@ array set dev {}
 proc mos_cell {kind w nf} {
     global dev
     set name elvs_dac_switch_${kind}[string map {. p} $w]x$nf
-    if {[info exists dev($name,hw)]} { return $name }
+    if {[info exists dev($name,half_width)]} { return $name }
     if {$kind eq "n"} {
         set type sg13_lv_nmos
         set gate nmos
@@ -167,13 +165,13 @@ proc mos_cell {kind w nf} {
     lassign $dev($name,contact) x0 y0 x1 y1
     set x0 [expr {$x0 + 0.08}]
     set x1 [expr {$x1 - 0.08}]
-    set dev($name,cx) {}
+    set dev($name,contact_x) {}
     for {set i 0} {$i <= $nf} {incr i} {
-        lappend dev($name,cx) [expr {$x0 + $i * ($x1 - $x0) / $nf}]
+        lappend dev($name,contact_x) [expr {$x0 + $i * ($x1 - $x0) / $nf}]
     }
-    set dev($name,hw) [expr {$x1 + 0.15}]
-    lassign $dev($name,pad) px0 py0 px1 py1
-    set dev($name,pady) [expr {($py0 + $py1) / 2.0}]
+    set dev($name,half_width) [expr {$x1 + 0.15}]
+    lassign $dev($name,pad) pad_x0 pad_y0 pad_x1 pad_y1
+    set dev($name,pad_y) [expr {($pad_y0 + $pad_y1) / 2.0}]
     set dev($name,kind) $kind
     return $name
 }
@@ -182,26 +180,26 @@ proc mos_cell {kind w nf} {
 # and keep its contact columns and gate contact in the top cell's frame
 array set at {}
 proc place {tag name x} {
-    global dev at y_nbot y_ptop
-    lassign $dev($name,gate) gx0 gy0 gx1 gy1
+    global dev at y_nmos_bottom y_pmos_top
+    lassign $dev($name,gate) gate_x0 gate_y0 gate_x1 gate_y1
     if {$dev($name,kind) eq "n"} {
-        set y [expr {$y_nbot - $gy0}]
+        set y [expr {$y_nmos_bottom - $gate_y0}]
     } else {
-        set y [expr {$y_ptop - $gy1}]
+        set y [expr {$y_pmos_top - $gate_y1}]
     }
     box values 0 0 0 0
     set y [grid $y]
     getcell $name child 0 0 parent [grid $x]um ${y}um
-    set at($tag,cx) {}
-    foreach cx $dev($name,cx) { lappend at($tag,cx) [expr {$x + $cx}] }
-    lassign $dev($name,contact) cx0 cy0 cx1 cy1
-    set at($tag,cy) [expr {$y + ($cy0 + $cy1) / 2.0}]
-    set at($tag,pad) [expr {$y + $dev($name,pady)}]
+    set at($tag,contact_x) {}
+    foreach contact_x $dev($name,contact_x) { lappend at($tag,contact_x) [expr {$x + $contact_x}] }
+    lassign $dev($name,contact) contact_x0 contact_y0 contact_x1 contact_y1
+    set at($tag,contact_y) [expr {$y + ($contact_y0 + $contact_y1) / 2.0}]
+    set at($tag,pad) [expr {$y + $dev($name,pad_y)}]
     # The Metal1 of a narrow NMOS contact is under the kit's 0.09 um2;
     # it grows over the gate's end, away from the gate contact.
-    if {$dev($name,kind) eq "n" && $cy1 - $cy0 < 0.5} {
-        foreach cx $at($tag,cx) {
-            rect m1 [expr {$cx - 0.15}] [expr {$y + $cy0}] [expr {$cx + 0.15}] [expr {$y + $cy1 + 0.15}]
+    if {$dev($name,kind) eq "n" && $contact_y1 - $contact_y0 < 0.5} {
+        foreach contact_x $at($tag,contact_x) {
+            rect m1 [expr {$contact_x - 0.15}] [expr {$y + $contact_y0}] [expr {$contact_x + 0.15}] [expr {$y + $contact_y1 + 0.15}]
         }
     }
 }
@@ -209,13 +207,13 @@ proc place {tag name x} {
 # contact columns of the even (generator's drain) or odd (source) set
 proc contacts {tag parity} {
     global at
-    set xs {}
+    set source_x {}
     set i 0
-    foreach x $at($tag,cx) {
-        if {$i % 2 == $parity} { lappend xs $x }
+    foreach x $at($tag,contact_x) {
+        if {$i % 2 == $parity} { lappend source_x $x }
         incr i
     }
-    return $xs
+    return $source_x
 }
 
 # Columns from a device's contacts to a rail or bar at y, with a via of
@@ -223,7 +221,7 @@ proc contacts {tag parity} {
 proc to_rail {tag parity y cuts} {
     global at
     foreach x [contacts $tag $parity] {
-        column $x $at($tag,cy) $y
+        column $x $at($tag,contact_y) $y
         via via2 $x $y $cuts
     }
 }
@@ -232,14 +230,14 @@ proc to_rail {tag parity y cuts} {
 set bits {0 1 1  1 1.3 1  2 2.5 1  3 5 1  4 1.3 1  5 2.5 1  6 5 1  7 5 2  8 5 4}
 
 # every size is drawn before the top cell is opened
-set inv_n [mos_cell n 0.3 1]
-set inv_p [mos_cell p 0.6 1]
+set inverter_n [mos_cell n 0.3 1]
+set inverter_p [mos_cell p 0.6 1]
 foreach {k w nf} $bits {
     mos_cell n $w $nf
     mos_cell p $w $nf
 }
 mos_cell n 0.15 1
-set inv_hw $dev($inv_p,hw)
+set inverter_half $dev($inverter_p,half_width)
 
 # ------------------------------------------------------------------------
 # inverter column
@@ -250,26 +248,27 @@ set inv_hw $dev($inv_p,hw)
 # the PMOS contact into the gap on its left, and up to the bb link. The
 # input comes up from the bottom edge in the gap on its right, to the b
 # link that feeds the inverter and the column on its right.
-proc inverter {k xi x_bb x_in in_name} {
-    global inv_n inv_p at y_vss y_vdda y_link_b y_link_bb link_w
-    place ${k}in $inv_n $xi
-    place ${k}ip $inv_p $xi
-    lassign [contacts ${k}in 0] xd
-    lassign [contacts ${k}in 1] xs
-    column $xd $at(${k}in,cy) $at(${k}ip,cy)
-    column $xs $at(${k}in,cy) $y_vss
-    via via1 $xs $y_vss
-    via via2 $xs [expr {$y_vss - 0.25}]
-    column $xs $at(${k}ip,cy) $y_vdda
-    via via1 $xs $y_vdda
-    via via2 $xs [expr {$y_vdda + 0.3}]
-    spine $xi $at(${k}ip,pad) $at(${k}in,pad)
-    link [expr {$xd + 0.1}] [expr {$x_bb - 0.1}] $at(${k}ip,cy)
-    rect m1 [expr {$x_bb - 0.1}] [expr {$at(${k}ip,cy) - $link_w / 2.0}] \
-        [expr {$x_bb + 0.1}] [expr {$y_link_bb + $link_w / 2.0}]
-    column $x_in 0 $y_link_b
-    via via1 $x_in $y_link_b
-    pin $in_name m2 $x_in 0.3
+proc inverter {k inverter_x bar_b_x input_x input_name} {
+    global inverter_n inverter_p at y_vss y_vdda y_link y_link_inverted link_width
+    place ${k}in $inverter_n $inverter_x
+    place ${k}ip $inverter_p $inverter_x
+    lassign [contacts ${k}in 0] drain_x
+    lassign [contacts ${k}in 1] source_x
+    column $drain_x $at(${k}in,contact_y) $at(${k}ip,contact_y)
+    column $source_x $at(${k}in,contact_y) $y_vss
+    via via1 $source_x $y_vss
+    via via2 $source_x [expr {$y_vss - 0.25}]
+    column $source_x $at(${k}ip,contact_y) $y_vdda
+    via via1 $source_x $y_vdda
+    via via2 $source_x [expr {$y_vdda + 0.3}]
+    spine $inverter_x $at(${k}ip,pad) $at(${k}in,pad)
+    link [expr {$drain_x + 0.1}] [expr {$bar_b_x - 0.1}] $at(${k}ip,contact_y)
+    rect m1 [expr {$bar_b_x - 0.1}] [expr {$at(${k}ip,contact_y) - $link_width / 2.0}] \
+        [expr {$bar_b_x + 0.1}] [expr {$y_link_inverted + $link_width / 2.0}]
+    column $input_x 0 $y_link
+    via via1 $input_x $y_link
+    pin $input_name m2 $input_x 0.3
+    set ::input_column($k) $input_x
 }
 
 # ------------------------------------------------------------------------
@@ -285,51 +284,51 @@ proc inverter {k xi x_bb x_in in_name} {
 # The generator's Via1 runs along each finger's contact, and every column
 # meets its rail or bar through two Via2 cuts, the strap through 2 x 2
 # Via3 cuts.
-proc bit_slice {k x0 w nf} {
-    global gap margin dev at y_vrl y_vrh y_pbar_lo y_pbar_hi y_link_b y_link_bb \
-        height bar_w strap_w inv_hw
+proc bit_slice {k left w nf} {
+    global gap margin dev at y_vrl y_vrh y_p_bar_low y_p_bar_high y_link y_link_inverted \
+        height bar_width strap_width inverter_half
     set n [mos_cell n $w $nf]
     set p [mos_cell p $w $nf]
-    set hw $dev($n,hw)
-    set xb [expr {$x0 + $margin + $hw}]
-    set x_bb [expr {$xb + $hw + $gap / 2.0}]
-    set xi [expr {$xb + $hw + $gap + $inv_hw}]
-    set x_in [expr {$xi + $inv_hw + $gap / 2.0}]
-    set xa [expr {$xi + $inv_hw + $gap + $hw}]
-    set x1 [expr {$xa + $hw + $margin}]
+    set half_width $dev($n,half_width)
+    set column_b [expr {$left + $margin + $half_width}]
+    set bar_b_x [expr {$column_b + $half_width + $gap / 2.0}]
+    set inverter_x [expr {$column_b + $half_width + $gap + $inverter_half}]
+    set input_x [expr {$inverter_x + $inverter_half + $gap / 2.0}]
+    set column_a [expr {$inverter_x + $inverter_half + $gap + $half_width}]
+    set right [expr {$column_a + $half_width + $margin}]
 
-    place b${k}nb $n $xb
-    place b${k}pb $p $xb
-    place b${k}na $n $xa
-    place b${k}pa $p $xa
-    inverter b$k $xi $x_bb $x_in b$k
+    place b${k}nb $n $column_b
+    place b${k}pb $p $column_b
+    place b${k}na $n $column_a
+    place b${k}pa $p $column_a
+    inverter b$k $inverter_x $bar_b_x $input_x b$k
 
     set cuts 2
     to_rail b${k}nb 0 $y_vrl $cuts
     to_rail b${k}pb 1 $y_vrh $cuts
     to_rail b${k}na 0 $y_vrh $cuts
     to_rail b${k}pa 1 $y_vrl $cuts
-    foreach tag [list b${k}nb b${k}na] { to_rail $tag 1 $y_pbar_hi $cuts }
-    foreach tag [list b${k}pb b${k}pa] { to_rail $tag 0 $y_pbar_lo $cuts }
+    foreach tag [list b${k}nb b${k}na] { to_rail $tag 1 $y_p_bar_high $cuts }
+    foreach tag [list b${k}pb b${k}pa] { to_rail $tag 0 $y_p_bar_low $cuts }
 
-    foreach y [list $y_pbar_lo $y_pbar_hi] {
-        rect m3 [expr {$xb - $hw}] [expr {$y - $bar_w / 2.0}] [expr {$xa + $hw}] [expr {$y + $bar_w / 2.0}]
-        via via3 $xi $y 2 2
+    foreach y [list $y_p_bar_low $y_p_bar_high] {
+        rect m3 [expr {$column_b - $half_width}] [expr {$y - $bar_width / 2.0}] [expr {$column_a + $half_width}] [expr {$y + $bar_width / 2.0}]
+        via via3 $inverter_x $y 2 2
     }
-    rect m4 [expr {$xi - $strap_w / 2.0}] [expr {$y_pbar_lo - $bar_w / 2.0}] \
-        [expr {$xi + $strap_w / 2.0}] [expr {$y_pbar_hi + $bar_w / 2.0}]
+    rect m4 [expr {$inverter_x - $strap_width / 2.0}] [expr {$y_p_bar_low - $bar_width / 2.0}] \
+        [expr {$inverter_x + $strap_width / 2.0}] [expr {$y_p_bar_high + $bar_width / 2.0}]
 
     # gates: bb on column B, b on column A
-    spine $xb $at(b${k}pb,pad) $at(b${k}nb,pad)
-    spine $xa $at(b${k}pa,pad) $at(b${k}na,pad)
-    link [expr {$xb - 0.13}] [expr {$x_bb + 0.1}] $y_link_bb
-    link [expr {$xi - 0.13}] [expr {$xa + 0.13}] $y_link_b
+    spine $column_b $at(b${k}pb,pad) $at(b${k}nb,pad)
+    spine $column_a $at(b${k}pa,pad) $at(b${k}na,pad)
+    link [expr {$column_b - 0.13}] [expr {$bar_b_x + 0.1}] $y_link_inverted
+    link [expr {$inverter_x - 0.13}] [expr {$column_a + 0.13}] $y_link
 
     # p leaves on the first upper column of column A
-    set xp [lindex [contacts b${k}na 1] 0]
-    column $xp $y_pbar_hi $height
-    pin p$k m2 $xp [expr {$height - 0.3}]
-    return $x1
+    set p_x [lindex [contacts b${k}na 1] 0]
+    column $p_x $y_p_bar_high $height
+    pin p$k m2 $p_x [expr {$height - 0.3}]
+    return $right
 }
 
 # ------------------------------------------------------------------------
@@ -339,10 +338,10 @@ proc bit_slice {k x0 w nf} {
 # A column meets it through stacked vias on a Metal3 pad of the kit's
 # least area.
 proc x_stack {x} {
-    global y_xbar
-    centred m3 $x $y_xbar 0.4 0.4
-    via via2 $x $y_xbar
-    via via3 $x $y_xbar
+    global y_x_bar
+    centred m3 $x $y_x_bar 0.4 0.4
+    via via2 $x $y_x_bar
+    via via3 $x $y_x_bar
 }
 
 # Column B holds the NMOS from t to vcm (gate trimb), column A the 0.15 um
@@ -352,43 +351,43 @@ proc x_stack {x} {
 # up a short way to the x bar over the three trim slices, which lies above
 # the t bars, so that x meets a t wire only where the x bar crosses a t
 # column.
-proc trim_slice {k x0} {
-    global gap trim_gap margin dev at y_vcm y_tbar y_xbar y_link_b y_link_bb height tbar_w \
-        inv_hw
+proc trim_slice {k left} {
+    global gap trim_gap margin dev at y_vcm y_trim_bar y_x_bar y_link y_link_inverted y_trim_jog \
+        trim_bar_width inverter_half
     set n [mos_cell n 1 1]
     set s [mos_cell n 0.15 1]
-    set hb $dev($n,hw)
-    set ha $dev($s,hw)
-    set xb [expr {$x0 + $margin + $hb}]
-    set x_bb [expr {$xb + $hb + $gap / 2.0}]
-    set xi [expr {$xb + $hb + $gap + $inv_hw}]
-    set x_in [expr {$xi + $inv_hw + $trim_gap / 2.0}]
-    set xa [expr {$xi + $inv_hw + $trim_gap + $ha}]
-    set x1 [expr {$xa + $ha + $margin}]
+    set half_b $dev($n,half_width)
+    set half_a $dev($s,half_width)
+    set column_b [expr {$left + $margin + $half_b}]
+    set bar_b_x [expr {$column_b + $half_b + $gap / 2.0}]
+    set inverter_x [expr {$column_b + $half_b + $gap + $inverter_half}]
+    set input_x [expr {$inverter_x + $inverter_half + $trim_gap / 2.0}]
+    set column_a [expr {$inverter_x + $inverter_half + $trim_gap + $half_a}]
+    set right [expr {$column_a + $half_a + $margin}]
 
-    place t${k}nb $n $xb
-    place t${k}na $s $xa
-    inverter t$k $xi $x_bb $x_in trim$k
+    place t${k}nb $n $column_b
+    place t${k}na $s $column_a
+    inverter t$k $inverter_x $bar_b_x $input_x trim$k
 
     to_rail t${k}nb 0 $y_vcm 1
-    lassign [contacts t${k}nb 1] xt0
-    lassign [contacts t${k}na 0] xt1
-    lassign [contacts t${k}na 1] xx
-    column $xt0 $at(t${k}nb,cy) $height
-    via via2 $xt0 $y_tbar
-    column $xt1 $at(t${k}na,cy) $y_tbar
-    via via2 $xt1 $y_tbar
-    rect m3 [expr {$xt0 - 0.15}] [expr {$y_tbar - $tbar_w / 2.0}] \
-        [expr {$xt1 + 0.15}] [expr {$y_tbar + $tbar_w / 2.0}]
-    pin t$k m2 $xt0 [expr {$height - 0.3}]
-    column $xx $at(t${k}na,cy) $y_xbar
-    x_stack $xx
+    lassign [contacts t${k}nb 1] trim_x
+    lassign [contacts t${k}na 0] switch_x
+    lassign [contacts t${k}na 1] x_contact
+    column $trim_x $at(t${k}nb,contact_y) $y_trim_jog($k)
+    via via2 $trim_x $y_trim_bar
+    column $switch_x $at(t${k}na,contact_y) $y_trim_bar
+    via via2 $switch_x $y_trim_bar
+    rect m3 [expr {$trim_x - 0.15}] [expr {$y_trim_bar - $trim_bar_width / 2.0}] \
+        [expr {$switch_x + 0.15}] [expr {$y_trim_bar + $trim_bar_width / 2.0}]
+    set ::trim_column($k) $trim_x
+    column $x_contact $at(t${k}na,contact_y) $y_x_bar
+    x_stack $x_contact
 
-    spine $xb $at(t${k}nb,pad) $y_link_bb
-    spine $xa $at(t${k}na,pad) $y_link_b
-    link [expr {$xb - 0.13}] [expr {$x_bb + 0.1}] $y_link_bb
-    link [expr {$xi - 0.13}] [expr {$xa + 0.13}] $y_link_b
-    return [list $x1 $xx $x_in]
+    spine $column_b $at(t${k}nb,pad) $y_link_inverted
+    spine $column_a $at(t${k}na,pad) $y_link
+    link [expr {$column_b - 0.13}] [expr {$bar_b_x + 0.1}] $y_link_inverted
+    link [expr {$inverter_x - 0.13}] [expr {$column_a + 0.13}] $y_link
+    return [list $right $x_contact $input_x]
 }
 
 # ------------------------------------------------------------------------
@@ -397,34 +396,34 @@ proc trim_slice {k x0} {
 # Four 0.15 um NMOS in series from l to vcm. The inner nodes are Metal2
 # bridges between the generator's contact vias; the gates join on Metal1
 # below the devices and take s_xrst from the bottom edge.
-proc reset_block {x0} {
-    global reset_pitch margin dev at y_vcm y_link_b height col_w
+proc reset_block {left} {
+    global reset_pitch margin dev at y_vcm y_link y_l_jog y_xrst column_width
     set s [mos_cell n 0.15 1]
-    set hw $dev($s,hw)
-    set x_in [expr {$x0 + $margin + 0.1}]
-    set xr0 [expr {$x_in + 0.8}]
+    set half_width $dev($s,half_width)
+    set input_x [expr {$left + $margin + 0.1}]
+    set first_x [expr {$input_x + 0.8}]
     for {set i 0} {$i < 4} {incr i} {
-        place r$i $s [expr {$xr0 + $i * $reset_pitch}]
+        place r$i $s [expr {$first_x + $i * $reset_pitch}]
     }
     for {set i 0} {$i < 3} {incr i} {
-        lassign [contacts r$i 1] xa
-        lassign [contacts r[expr {$i + 1}] 0] xb
-        set y $at(r$i,cy)
-        rect m2 [expr {$xa - $col_w / 2.0}] [expr {$y - 0.1}] [expr {$xb + $col_w / 2.0}] [expr {$y + 0.1}]
+        lassign [contacts r$i 1] column_a
+        lassign [contacts r[expr {$i + 1}] 0] column_b
+        set y $at(r$i,contact_y)
+        rect m2 [expr {$column_a - $column_width / 2.0}] [expr {$y - 0.1}] [expr {$column_b + $column_width / 2.0}] [expr {$y + 0.1}]
     }
-    set xr3 [expr {$xr0 + 3 * $reset_pitch}]
-    rect m1 [expr {$xr0 - 0.13}] [expr {$at(r0,pad) - 0.08}] [expr {$xr3 + 0.13}] [expr {$at(r0,pad) + 0.08}]
-    spine $xr0 $at(r0,pad) $y_link_b
-    link [expr {$x_in - 0.15}] [expr {$xr0 + 0.13}] $y_link_b
-    column $x_in 0 $y_link_b
-    via via1 $x_in $y_link_b
-    pin s_xrst m2 $x_in 0.3
+    set last_x [expr {$first_x + 3 * $reset_pitch}]
+    rect m1 [expr {$first_x - 0.13}] [expr {$at(r0,pad) - 0.08}] [expr {$last_x + 0.13}] [expr {$at(r0,pad) + 0.08}]
+    spine $first_x $at(r0,pad) $y_link
+    link [expr {$input_x - 0.15}] [expr {$first_x + 0.13}] $y_link
+    column $input_x [expr {$y_xrst - 0.15}] $y_link
+    via via1 $input_x $y_link
+    set ::xrst_column $input_x
 
-    lassign [contacts r0 0] xl
-    column $xl $at(r0,cy) $height
-    pin l m2 $xl [expr {$height - 0.3}]
+    lassign [contacts r0 0] l_x
+    column $l_x $at(r0,contact_y) $y_l_jog
+    set ::l_column $l_x
     to_rail r3 1 $y_vcm 1
-    return [expr {$xr3 + $hw + $margin}]
+    return [expr {$last_x + $half_width + $margin}]
 }
 
 # ------------------------------------------------------------------------
@@ -432,51 +431,138 @@ proc reset_block {x0} {
 # ------------------------------------------------------------------------
 load elvs_dac_switch
 set x 0.0
-set x_cols {}
+set x_columns {}
 set x_gaps {}
 foreach {k w nf} [lrange $bits 0 17] {
     set x [bit_slice $k $x $w $nf]
 }
 for {set k 0} {$k < 3} {incr k} {
-    lassign [trim_slice $k $x] x xx x_gap
-    lappend x_cols $xx
+    lassign [trim_slice $k $x] x x_contact x_gap
+    lappend x_columns $x_contact
     lappend x_gaps $x_gap
 }
 set x [reset_block $x]
 foreach {k w nf} [lrange $bits 18 end] {
     set x [bit_slice $k $x $w $nf]
 }
-set width [expr {ceil($x * 10.0) / 10.0}]
+set width $frame_width
 
 # x: one bar over the three trim slices, out through the wide gap of the
 # middle one
-rect m4 [expr {[lindex $x_cols 0] - 0.15}] [expr {$y_xbar - $xbar_w / 2.0}] \
-    [expr {[lindex $x_cols 2] + 0.15}] [expr {$y_xbar + $xbar_w / 2.0}]
+rect m4 [expr {[lindex $x_columns 0] - 0.15}] [expr {$y_x_bar - $x_bar_width / 2.0}] \
+    [expr {[lindex $x_columns 2] + 0.15}] [expr {$y_x_bar + $x_bar_width / 2.0}]
 set x_pin [lindex $x_gaps 1]
-column $x_pin $y_xbar $height
+column $x_pin $y_x_bar $y_x_jog
 x_stack $x_pin
-pin x m2 $x_pin [expr {$height - 0.3}]
 
 # ------------------------------------------------------------------------
 # rails, taps and well
 # ------------------------------------------------------------------------
-foreach {net y w} [list vdda $y_vdda $rail_w vrl $y_vrl $rail_w vrh $y_vrh $rail_w \
-                        vcm $y_vcm $vcm_w vss $y_vss $rail_w] {
-    rect m3 0 [expr {$y - $w / 2.0}] $width [expr {$y + $w / 2.0}]
+# The rails end where each meets its own line of the edge, clear of the
+# channel lines that they would cross.
+foreach {net y w end} [list vdda $y_vdda $rail_width 99.6 vrl $y_vrl $rail_width 83.0 \
+                           vrh $y_vrh $rail_width 83.0 vcm $y_vcm $vcm_width 89.9 \
+                           vss $y_vss $rail_width 88.9] {
+    rect m3 0 [expr {$y - $w / 2.0}] $end [expr {$y + $w / 2.0}]
     pin $net m3 0.15 $y
 }
 
 # tap rows: contacts, diffusion 0.07 um around them, Metal1 0.05 um
 foreach {y cont diff} [list $y_vdda nsc nsd $y_vss psc psd] {
-    set x0 0.4
-    set x1 [expr {$width - 0.4}]
-    rect $cont $x0 [expr {$y - $tap_w / 2.0}] $x1 [expr {$y + $tap_w / 2.0}]
-    rect $diff [expr {$x0 - 0.07}] [expr {$y - $tap_w / 2.0 - 0.07}] \
-        [expr {$x1 + 0.07}] [expr {$y + $tap_w / 2.0 + 0.07}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y - $tap_w / 2.0 - 0.05}] \
-        [expr {$x1 + 0.05}] [expr {$y + $tap_w / 2.0 + 0.05}]
+    set left 0.4
+    set right 87.0
+    rect $cont $left [expr {$y - $tap_width / 2.0}] $right [expr {$y + $tap_width / 2.0}]
+    rect $diff [expr {$left - 0.07}] [expr {$y - $tap_width / 2.0 - 0.07}] \
+        [expr {$right + 0.07}] [expr {$y + $tap_width / 2.0 + 0.07}]
+    rect m1 [expr {$left - 0.05}] [expr {$y - $tap_width / 2.0 - 0.05}] \
+        [expr {$right + 0.05}] [expr {$y + $tap_width / 2.0 + 0.05}]
 }
-rect nwell 0 $nwell_y0 $width [expr {$y_ptop + $nwell_over}]
+rect nwell 0 $nwell_y0 87.5 [expr {$y_pmos_top + $nwell_overlap}]
+
+# ------------------------------------------------------------------------
+# lower edge
+# ------------------------------------------------------------------------
+# The slices put their inputs where the frame expects them.
+foreach {net layer x w} $frame_edge(mux_switch,ports) {
+    if {$net in {vrl vrh}} continue
+    set column [dict get {b0 b0 b1 b1 b2 b2 b3 b3 b4 b4 b5 b5 b6 b6 b7 b7 b8 b8 trim0 t0 trim1 t1 trim2 t2} $net]
+    if {abs($input_column($column) - $x) > 0.001} {
+        error "$net leaves at $input_column($column), the frame has it at $x"
+    }
+}
+
+# vrl and vrh up from elvs_mux, vrl on to the array
+foreach {net layer x w} $frame_edge(mux_switch,ports) {
+    if {$net ni {vrl vrh}} continue
+    set y [set y_$net]
+    set top [expr {$net eq "vrl" ? $height : $y + 0.3}]
+    rect $layer [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] $top
+    centred via3 $x $y 0.3 0.3
+}
+
+# ------------------------------------------------------------------------
+# channel
+# ------------------------------------------------------------------------
+foreach {net x w} $frame_channel {
+    rect m2 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] $height
+    if {$net ni {vss vdda vcm xrst}} { pin $net m2 $x [expr {$height / 2.0}] }
+}
+foreach {net x w} $frame_channel {
+    if {$net in {vss vdda vcm}} { via via2 $x [set y_$net] }
+}
+
+# xrst from its channel line to the gates of the l reset
+set xrst_x [lindex $frame_channel [expr {[lsearch -exact $frame_channel xrst] + 1}]]
+rect m3 [expr {$xrst_column - 0.15}] [expr {$y_xrst - 0.15}] [expr {$xrst_x + 0.15}] [expr {$y_xrst + 0.15}]
+via via2 $xrst_column $y_xrst
+via via2 $xrst_x $y_xrst
+pin s_xrst m3 [expr {$xrst_x - 2.0}] $y_xrst
+
+# ------------------------------------------------------------------------
+# upper edge
+# ------------------------------------------------------------------------
+array set upper {}
+foreach {net layer x w} $frame_edge(switch_array,ports) {
+    set upper($net) [list $layer $x $w]
+}
+
+# t: Metal4 across to the array's trim plates, then Metal5 up
+for {set k 0} {$k < 3} {incr k} {
+    lassign $upper(t$k) layer x w
+    set y $y_trim_jog($k)
+    via via2 $trim_column($k) $y
+    via via3 $trim_column($k) $y
+    centred m3 $trim_column($k) $y 0.4 0.4
+    rect m4 [expr {min($trim_column($k), $x) - 0.15}] [expr {$y - 0.15}] \
+        [expr {max($trim_column($k), $x) + 0.15}] [expr {$y + 0.15}]
+    centred via4 $x $y 0.3 0.3
+    rect m5 [expr {$x - $w / 2.0}] [expr {$y - 0.3}] [expr {$x + $w / 2.0}] $height
+    pin t$k m5 $x [expr {$height - 0.5}]
+}
+
+# x: Metal3 over the upper p columns to the array's x trunk
+lassign $upper(x) layer x w
+via via2 $x_pin $y_x_jog
+rect m3 [expr {$x_pin - 0.15}] [expr {$y_x_jog - 0.15}] [expr {$x + 0.2}] [expr {$y_x_jog + 0.15}]
+centred m4 $x $y_x_jog 0.4 0.4
+centred via3 $x $y_x_jog 0.3 0.3
+centred via4 $x $y_x_jog 0.3 0.3
+centred via5 $x $y_x_jog 0.62 0.62
+rect m6 [expr {$x - $w / 2.0}] [expr {$y_x_jog - 1.0}] [expr {$x + $w / 2.0}] [expr {$y_x_jog + 2.0}]
+centred via6 $x [expr {$y_x_jog + 1.0}] 1.9 1.9
+rect m7 [expr {$x - $w / 2.0}] [expr {$y_x_jog - 1.0}] [expr {$x + $w / 2.0}] $height
+pin x m7 $x [expr {$height - 1.0}]
+
+# l: up to TopMetal1 beside the t plates, across to the array's l
+lassign $upper(l) layer x w
+via via2 $l_column $y_l_jog
+via via3 $l_column $y_l_jog
+centred m3 $l_column $y_l_jog 0.4 0.4
+centred m4 $l_column $y_l_jog 0.4 0.4
+centred via4 $l_column $y_l_jog 0.3 0.3
+centred via5 $l_column $y_l_jog 0.62 0.62
+rect m6 [expr {$x - $w / 2.0}] [expr {$y_l_jog - 1.0}] [expr {$l_column + 0.9}] $height
+pin l m6 $x [expr {$height - 0.5}]
 
 # ------------------------------------------------------------------------
 # boundary and output

@@ -71,7 +71,8 @@ xrsan  sa_low   outn    vddd vss sg13g2_buf_1
 * analog cells
 * ------------------------------------------------------------------------
 * tap5 is vcm: the reset level of x, xr and l, and vref0
-xsample vin x xr tap5 trk xrst hold tap5 vdda vss elvs_sample
+xsample vin x xr tap5 trk xrst hold tap5 vdda vss
++ saclk outp outn az selramp ssen ss_out elvs_sample
 
 xsscmp  ramp vin az selramp ssen ss_out vdda vss elvs_sscmp
 
@@ -81,8 +82,10 @@ xmux
 + vrl vrh vdda vss elvs_mux
 
 xdacsw  x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 tr0 tr1 tr2 xrst tap5
-+ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss elvs_dac_switch
-xdacar  x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 vss elvs_dac_array
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss
++ tap5 trk hold saclk outp outn az selramp ssen ss_out elvs_dac_switch
+xdacar  x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 vss
++ tap5 tap5 trk hold xrst saclk outp outn az selramp ssen ss_out vdda elvs_dac_array
 
 xsacmp  x xr saclk outp outn vdda vss elvs_sacmp
 .ends elvs_column

@@ -21,6 +21,19 @@ C {iopin.sym} 0 -1060 0 0 {name=p13 lab=t0}
 C {iopin.sym} 0 -1040 0 0 {name=p14 lab=t1}
 C {iopin.sym} 0 -1020 0 0 {name=p15 lab=t2}
 C {iopin.sym} 0 -1000 0 0 {name=p16 lab=vss}
+C {iopin.sym} 0 -980 0 0 {name=p17 lab=vcm}
+C {iopin.sym} 0 -960 0 0 {name=p18 lab=vref0}
+C {iopin.sym} 0 -940 0 0 {name=p19 lab=trk}
+C {iopin.sym} 0 -920 0 0 {name=p20 lab=hold}
+C {iopin.sym} 0 -900 0 0 {name=p21 lab=xrst}
+C {iopin.sym} 0 -880 0 0 {name=p22 lab=saclk}
+C {iopin.sym} 0 -860 0 0 {name=p23 lab=outp}
+C {iopin.sym} 0 -840 0 0 {name=p24 lab=outn}
+C {iopin.sym} 0 -820 0 0 {name=p25 lab=az}
+C {iopin.sym} 0 -800 0 0 {name=p26 lab=selramp}
+C {iopin.sym} 0 -780 0 0 {name=p27 lab=ssen}
+C {iopin.sym} 0 -760 0 0 {name=p28 lab=ss_out}
+C {iopin.sym} 0 -740 0 0 {name=p29 lab=vdda}
 T {MSB array on x, LSB array on l, unit Cu 6.5 x 6.5 um (about 64 fF, 0.14 LSB sigma of DNL at the major carry)} 200 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C1[15:0] model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 0 {name=l217 lab=x}

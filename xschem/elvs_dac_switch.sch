@@ -37,6 +37,16 @@ C {iopin.sym} 0 -740 0 0 {name=p29 lab=t1}
 C {iopin.sym} 0 -720 0 0 {name=p30 lab=t2}
 C {iopin.sym} 0 -700 0 0 {name=p31 lab=vdda}
 C {iopin.sym} 0 -680 0 0 {name=p32 lab=vss}
+C {iopin.sym} 0 -660 0 0 {name=p33 lab=vref0}
+C {iopin.sym} 0 -640 0 0 {name=p34 lab=trk}
+C {iopin.sym} 0 -620 0 0 {name=p35 lab=hold}
+C {iopin.sym} 0 -600 0 0 {name=p36 lab=saclk}
+C {iopin.sym} 0 -580 0 0 {name=p37 lab=outp}
+C {iopin.sym} 0 -560 0 0 {name=p38 lab=outn}
+C {iopin.sym} 0 -540 0 0 {name=p39 lab=az}
+C {iopin.sym} 0 -520 0 0 {name=p40 lab=selramp}
+C {iopin.sym} 0 -500 0 0 {name=p41 lab=ssen}
+C {iopin.sym} 0 -480 0 0 {name=p42 lab=ss_out}
 T {bit 8} 200 -1160 0 0 0.2 0.2 {}
 T {16 Cu: 20 um keeps the MSB switch under 3 kOhm at mid-rail} 200 -1140 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -20,6 +20,13 @@ C {ipin.sym} 0 -440 0 0 {name=p7 lab=s_hold}
 C {iopin.sym} 0 -420 0 0 {name=p8 lab=vref0}
 C {iopin.sym} 0 -400 0 0 {name=p9 lab=vdda}
 C {iopin.sym} 0 -380 0 0 {name=p10 lab=vss}
+C {iopin.sym} 0 -360 0 0 {name=p11 lab=saclk}
+C {iopin.sym} 0 -340 0 0 {name=p12 lab=outp}
+C {iopin.sym} 0 -320 0 0 {name=p13 lab=outn}
+C {iopin.sym} 0 -300 0 0 {name=p14 lab=az}
+C {iopin.sym} 0 -280 0 0 {name=p15 lab=selramp}
+C {iopin.sym} 0 -260 0 0 {name=p16 lab=ssen}
+C {iopin.sym} 0 -240 0 0 {name=p17 lab=ss_out}
 T {complement of s_trk} 200 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 0 {name=l1 lab=vdda}
