@@ -1,9 +1,7 @@
 # ------------------------------------------------------------------------
 # elvs_sample.tcl   sampling switches, Cs and xr load in Magic
 # ------------------------------------------------------------------------
-# Cs stands in a 4 x 8 grid of DAC units on the left, the two xr load
-# capacitors stand above each other on the right, and the switches take
-# a strip along the bottom edge. Everything is written to build/layout.
+source layout/frame.tcl
 
 # ------------------------------------------------------------------------
 # sizes (um)
@@ -21,8 +19,10 @@ set load_pitch  40.0
 
 set strip       10.0
 set row_y        5.0
-set width       80.0
-set height      90.0
+set drawn_height 90.0
+set band         4.0
+set width       $frame_width
+set height      [expr {$drawn_height + $band}]
 
 set edge_y0      0.3
 set edge_y1      0.7
@@ -46,7 +46,7 @@ proc centred {layer xc yc w h} {
 }
 
 # ports take the schematic's order
-set port_order {vin x xr vcm s_trk s_xrst s_hold vref0 vdda vss}
+set port_order {vin x xr vcm s_trk s_xrst s_hold vref0 vdda vss saclk outp outn az selramp ssen ss_out}
 
 proc pin {name layer x y} {
     global port_order
@@ -180,7 +180,8 @@ rect m5 [expr {$pitch - $channel}] $join_y0 [expr {3 * $pitch + $channel}] $join
 # ------------------------------------------------------------------------
 set load_gap_y [expr {$strip + $load_pitch}]
 rect m6 [expr {$load_x - 2.0}] [expr {$load_gap_y - 2.0}] [expr {$load_x + 2.0}] [expr {$load_gap_y + 2.0}]
-rect m5 [expr {$width - 3.0}] [expr {$load_gap_y - 1.0}] [expr {$width - 0.8}] [expr {$load_gap_y + 1.0}]
+set load_right [expr {$load_x + $load_pitch / 2.0}]
+rect m5 [expr {$load_right - 3.0}] [expr {$load_gap_y - 1.0}] [expr {$load_right - 0.8}] [expr {$load_gap_y + 1.0}]
 
 # The strap down to the reset starts at the plate's left edge and is 2 um
 # wide, because TopMetal1 needs 1.64 um of width and of space.
@@ -320,18 +321,112 @@ rect m1 [expr {$inv_p_x + 0.6}] $vdda_y0 [expr {$track_p_x + 1.4}] $vdda_y1
 rect m1 [expr {$track_p_x - 1.1}] $vdda_y0 [expr {$track_p_x - 0.8}] [expr {$row_y - 2.55}]
 
 # ------------------------------------------------------------------------
+# band along the lower edge
+# ------------------------------------------------------------------------
+# The cell is drawn from y = 0 and then raised by the band, in which one
+# Metal4 track a net runs from the channel to the net's own stub.
+box values 0 0 ${width}um ${drawn_height}um
+select area
+move n ${band}um
+select clear
+
+proc stack {x y} {
+    centred m2   $x $y 0.3 0.4
+    centred via2 $x $y 0.2 0.2
+    centred m3   $x $y 0.4 0.4
+    centred via3 $x $y 0.2 0.2
+    centred m4   $x $y 0.4 0.4
+}
+proc track {x0 x1 y} { rect m4 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}] }
+
+foreach {net x w} $frame_channel { set channel_x($net) $x }
+
+# vdda: from the inverter's rail, lowest, so that no stub crosses it
+set vdda_x  9.0
+set vdda_y [expr {$band + ($vdda_y0 + $vdda_y1) / 2.0}]
+centred via1 $vdda_x $vdda_y 0.2 0.2
+centred m2   $vdda_x $vdda_y 0.4 0.4
+centred via2 $vdda_x $vdda_y 0.2 0.2
+rect m3 [expr {$vdda_x - 0.15}] 0.35 [expr {$vdda_x + 0.15}] [expr {$vdda_y + 0.2}]
+centred via3 $vdda_x 0.5 0.2 0.2
+centred m4   $vdda_x 0.5 0.4 0.4
+track $vdda_x $channel_x(vdda) 0.5
+stack $channel_x(vdda) 0.5
+
+# s_trk, s_hold and s_xrst stubs on Metal2
+set edge [expr {$band + $edge_y0}]
+set trk_x 3.8
+foreach {net x y} [list trk $trk_x 1.1 hold $hold_x 1.7 xrst $xrst_x 2.9] {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$edge + 0.4}]
+    stack $x $y
+    track $x $channel_x($net) $y
+    stack $channel_x($net) $y
+    rect m2 [expr {$channel_x($net) - 0.15}] 0 [expr {$channel_x($net) + 0.15}] $y
+}
+
+# vref0 stub on Metal4, vcm stub on Metal3
+rect m4 [expr {$vref0_x - 0.15}] 2.15 [expr {$vref0_x + 0.15}] [expr {$edge + 0.4}]
+track $vref0_x $channel_x(vref0) 2.3
+stack $channel_x(vref0) 2.3
+rect m2 [expr {$channel_x(vref0) - 0.15}] 0 [expr {$channel_x(vref0) + 0.15}] 2.3
+rect m3 [expr {$vcm_x - 0.15}] 3.3 [expr {$vcm_x + 0.15}] [expr {$edge + 0.4}]
+centred via3 $vcm_x 3.5 0.2 0.2
+centred m4   $vcm_x 3.5 0.4 0.4
+track $vcm_x $channel_x(vcm) 3.5
+stack $channel_x(vcm) 3.5
+rect m2 [expr {$channel_x(vcm) - 0.15}] 0 [expr {$channel_x(vcm) + 0.15}] 3.5
+
+# vin from the upper edge, down the left side to its stub
+set vin_left 1.0
+rect m4 [expr {$vin_left - 0.15}] [expr {$edge - 0.15}] [expr {$vin_left + 0.15}] $height
+rect m4 [expr {$vin_left - 0.15}] [expr {$edge - 0.15}] [expr {$vin_x + 0.15}] [expr {$edge + 0.15}]
+
+# ------------------------------------------------------------------------
+# channel
+# ------------------------------------------------------------------------
+foreach {net x w} $frame_channel {
+    if {$net in {vcm vref0 trk hold xrst}} continue
+    rect m2 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] $height
+}
+set vss_y [expr {$band + ($vss_y0 + $vss_y1) / 2.0}]
+rect m1 $tie_x [expr {$band + $vss_y0}] [expr {$channel_x(vss) + 0.3}] [expr {$band + $vss_y1}]
+centred via1 $channel_x(vss) $vss_y 0.2 0.2
+
+# ------------------------------------------------------------------------
+# x and xr to the edges
+# ------------------------------------------------------------------------
+# x leaves down to the array on TopMetal2 from the strap of column 1, and
+# up to the StrongARM on TopMetal1 from the strap of column 3; xr leaves
+# up from the upper load capacitor.
+set edge_ports {}
+foreach {net layer x w} [concat $frame_edge(array_sample,ports) $frame_edge(sample_sacmp,ports)] {
+    dict set edge_ports $net,$layer [list $x $w]
+}
+lassign [dict get $edge_ports x,m7] x w
+set via_y [expr {$band + [site_y 0] + 1.5}]
+centred via6 $x $via_y 1.9 1.9
+rect m7 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [expr {$via_y + 1.0}]
+lassign [dict get $edge_ports x,m6] x w
+rect m6 [expr {$x - $w / 2.0}] [expr {$band + $top_y}] [expr {$x + $w / 2.0}] $height
+lassign [dict get $edge_ports xr,m6] x w
+rect m6 [expr {$x - $w / 2.0}] [expr {$band + $strip + 1.5 * $load_pitch}] [expr {$x + $w / 2.0}] $height
+
+# ------------------------------------------------------------------------
 # pins and boundary
 # ------------------------------------------------------------------------
-pin vin    m4 $vin_x 0.5
-pin x      m6 [expr {[site_x [expr {$columns - 1}]] + 1.0}] $stack_y
-pin xr     m6 $xr_top_x 11.0
-pin vcm    m3 $vcm_x 0.5
-pin s_trk  m2 [expr {$link_x + 1.0}] 0.5
-pin s_xrst m2 $xrst_x 0.5
-pin s_hold m2 $hold_x 0.5
-pin vref0  m4 $vref0_x 0.5
-pin vdda   m1 [expr {$track_p_x + 1.0}] [expr {($vdda_y0 + $vdda_y1) / 2.0}]
-pin vss    m1 20.0 [expr {($vss_y0 + $vss_y1) / 2.0}]
+pin vin    m4 $vin_left [expr {$height - 0.5}]
+pin x      m6 [expr {[site_x [expr {$columns - 1}]] + 1.0}] [expr {$band + $stack_y}]
+pin xr     m6 $xr_top_x [expr {$band + 11.0}]
+pin vcm    m4 [expr {$channel_x(vcm) - 1.0}] 3.5
+pin s_trk  m4 [expr {$channel_x(trk) - 3.0}] 1.1
+pin s_xrst m4 [expr {$channel_x(xrst) - 3.0}] 2.9
+pin s_hold m4 [expr {$channel_x(hold) - 3.0}] 1.7
+pin vref0  m4 [expr {$channel_x(vref0) - 2.0}] 2.3
+pin vdda   m1 [expr {$track_p_x + 1.0}] [expr {$band + ($vdda_y0 + $vdda_y1) / 2.0}]
+pin vss    m1 20.0 $vss_y
+foreach net {saclk outp outn az selramp ssen ss_out} {
+    pin $net m2 $channel_x($net) [expr {$height / 2.0}]
+}
 
 box values 0 0 ${width}um ${height}um
 property FIXED_BBOX [box values]

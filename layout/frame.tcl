@@ -36,7 +36,6 @@ set frame_channel {
 # ------------------------------------------------------------------------
 # Each edge lists its ports besides the channel: net layer x width. The
 # channel nets that cross an edge are named in channel.
-array set frame_edge {}
 
 # below elvs_mux, from the drivers
 set frame_edge(core_bottom,channel) {vss trk hold xrst saclk outp outn az selramp ssen ss_out vdda}
