@@ -1,10 +1,7 @@
 # ------------------------------------------------------------------------
 # elvs_dac_array.tcl   common-centroid split MIM array in Magic
 # ------------------------------------------------------------------------
-# The sites form a 10 x 8 grid. Rows 1 .. 6 and columns 1 .. 8 hold the
-# active units, the outer ring holds dummies on vss, and the trim units
-# take the ring's site under the bridge, on the edge that faces
-# elvs_dac_switch. Everything is written to build/layout.
+source layout/frame.tcl
 
 # ------------------------------------------------------------------------
 # sizes (um)
@@ -20,14 +17,14 @@ set rows        8
 
 # The bridge is sized from the extracted array: 6.33 um puts the best
 # trim code at 3 with elvs_dac_switch and elvs_sample as its load.
-set bridge_w    6.5
-set bridge_h    6.33
+set bridge_width    6.5
+set bridge_height    6.33
 
-set trim_w      1.14
-set trim_h      1.16
+set trim_width      1.14
+set trim_height      1.16
 set trim_strap  1.64
-set trim_dx     3.28
-set trim_dy     1.76
+set trim_step_x     3.28
+set trim_step_y     1.76
 set trim_cover  0.65
 
 # Bridge tabs: the TopVia1 sits tab_offset outside the bridge's site,
@@ -39,19 +36,20 @@ set tab_metal   0.41
 set tab_strap   0.69
 set tab_half    0.6
 
-set track_x0    1.5
-set track_dx    1.5
-set track_w     0.4
-set bus_y0      1.0
-set bus_dy      0.8
-set bus_w       0.4
+set track_start    1.5
+set track_step    1.5
+set track_width     0.4
+set bus_start      1.0
+set bus_step      0.8
+set bus_width       0.4
 
 # ------------------------------------------------------------------------
 # placement
 # ------------------------------------------------------------------------
 # Each MSB bit sits in pairs that are point-symmetric about the centre of
 # the active grid, and so do the LSB bits inside the central block on l.
-# The bridge and the single p4 unit form one more such pair.
+# p4 is a single unit 25.5 um from the centre, so a gradient does not
+# cancel in it; the bridge takes the mirrored site, on another net.
 array set site {}
 proc pair {net r c} {
     global site
@@ -91,13 +89,14 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc centred {layer xc yc w h} {
-    rect $layer [expr {$xc - $w / 2.0}] [expr {$yc - $h / 2.0}] \
-        [expr {$xc + $w / 2.0}] [expr {$yc + $h / 2.0}]
+proc centred {layer x_centre y_centre w h} {
+    rect $layer [expr {$x_centre - $w / 2.0}] [expr {$y_centre - $h / 2.0}] \
+        [expr {$x_centre + $w / 2.0}] [expr {$y_centre + $h / 2.0}]
 }
 
 # ports take the schematic's order
-set port_order {x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 vss}
+set port_order {x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 vss
+    vcm vref0 trk hold xrst saclk outp outn az selramp ssen ss_out vdda}
 
 proc pin {name layer x y} {
     global port_order
@@ -132,7 +131,7 @@ proc mim_cell {name w h} {
 }
 
 mim_cell elvs_dac_unit   $unit $unit
-mim_cell elvs_dac_bridge $bridge_w $bridge_h
+mim_cell elvs_dac_bridge $bridge_width $bridge_height
 load elvs_dac_array
 
 set half_strap [expr {$strap / 2.0}]
@@ -140,9 +139,10 @@ set half_unit  [expr {$unit / 2.0}]
 set plate_half [expr {$half_unit + $plate}]
 set width      [expr {$columns * $pitch}]
 set height     [expr {$rows * $pitch}]
-set trim_xc    [site_x $trim_col]
-set trim_yc    [site_y $trim_row]
-set bridge_yc  [site_y 1]
+if {$width != $frame_width} { error "the array is $width um wide, the frame $frame_width um" }
+set trim_x    [site_x $trim_col]
+set trim_y    [site_y $trim_row]
+set bridge_y  [site_y 1]
 
 # ------------------------------------------------------------------------
 # units
@@ -168,8 +168,8 @@ for {set r 0} {$r < $rows} {incr r} {
 # them. In row 1 the x straps reach over the channels beside the bridge,
 # whose bottom plate comes up to them there.
 set stop      [expr {$guard / 2.0 + $guard}]
-set tab_left  [expr {$trim_xc - $pitch / 2.0 - $tab_offset}]
-set tab_right [expr {$trim_xc + $pitch / 2.0 + $tab_offset}]
+set tab_left  [expr {$trim_x - $pitch / 2.0 - $tab_offset}]
+set tab_right [expr {$trim_x + $pitch / 2.0 + $tab_offset}]
 
 for {set r 1} {$r <= 6} {incr r} {
     set runs {}
@@ -186,8 +186,8 @@ for {set r 1} {$r <= 6} {incr r} {
     foreach run $runs {
         lassign $run net c0 c1
         if {$r == 1 && $net eq "l"} continue
-        set x0 [expr {[site_x $c0] - $half_unit}]
-        set x1 [expr {[site_x $c1] + $half_unit}]
+        set x0 [expr {[site_x $c0] - $plate_half}]
+        set x1 [expr {[site_x $c1] + $plate_half}]
         if {$r >= 2 && $r <= 5} {
             if {$c0 == 3} { set x0 [expr {3 * $pitch + $stop}] }
             if {$c1 == 6} { set x1 [expr {7 * $pitch - $stop}] }
@@ -201,6 +201,18 @@ for {set r 1} {$r <= 6} {incr r} {
     }
 }
 
+# Where a guard cuts a run short, a stub over the unit's upper or lower
+# margin, away from the guard, gives the end unit the same cover of its
+# bottom plate as every other unit.
+for {set r 2} {$r <= 5} {incr r} {
+    set y [site_y $r]
+    set end [expr {$r <= 3 ? $y + $plate_half : $y - $plate_half}]
+    foreach c {2 3 6 7} {
+        rect m6 [expr {[site_x $c] - $half_strap}] [expr {min($y, $end)}] \
+            [expr {[site_x $c] + $half_strap}] [expr {max($y, $end)}]
+    }
+}
+
 # dummy ring on vss, open at the trim site
 set ring_x0 [site_x 0]
 set ring_x1 [site_x [expr {$columns - 1}]]
@@ -208,8 +220,8 @@ set ring_y0 [site_y 0]
 set ring_y1 [site_y [expr {$rows - 1}]]
 set ring_gap [expr {$pitch / 2.0 + ($pitch - $unit) / 2.0}]
 rect m6 [expr {$ring_x0 - $half_strap}] [expr {$ring_y0 - $half_strap}] \
-    [expr {$trim_xc - $ring_gap}] [expr {$ring_y0 + $half_strap}]
-rect m6 [expr {$trim_xc + $ring_gap}] [expr {$ring_y0 - $half_strap}] \
+    [expr {$trim_x - $ring_gap}] [expr {$ring_y0 + $half_strap}]
+rect m6 [expr {$trim_x + $ring_gap}] [expr {$ring_y0 - $half_strap}] \
     [expr {$ring_x1 + $half_strap}] [expr {$ring_y0 + $half_strap}]
 rect m6 [expr {$ring_x0 - $half_strap}] [expr {$ring_y1 - $half_strap}] \
     [expr {$ring_x1 + $half_strap}] [expr {$ring_y1 + $half_strap}]
@@ -222,8 +234,9 @@ foreach x [list $ring_x0 $ring_x1] {
 set guard_y0 [expr {2 * $pitch}]
 set guard_y1 [expr {6 * $pitch}]
 set clear [expr {$half_strap + $guard}]
-rect m6 $ring_x0 [expr {$guard_y0 - $half_strap}] [expr {$trim_xc - $clear}] [expr {$guard_y0 + $half_strap}]
-rect m6 [expr {$trim_xc + $clear}] [expr {$guard_y0 - $half_strap}] $ring_x1 [expr {$guard_y0 + $half_strap}]
+set riser_x [expr {5 * $pitch}]
+rect m6 $ring_x0 [expr {$guard_y0 - $half_strap}] [expr {$trim_x - $clear}] [expr {$guard_y0 + $half_strap}]
+rect m6 [expr {$riser_x + $half_strap + $guard}] [expr {$guard_y0 - $half_strap}] $ring_x1 [expr {$guard_y0 + $half_strap}]
 rect m6 $ring_x0 [expr {$guard_y1 - $half_strap}] $ring_x1 [expr {$guard_y1 + $half_strap}]
 foreach x [list [expr {3 * $pitch}] [expr {7 * $pitch}]] {
     rect m6 [expr {$x - $guard / 2.0}] $guard_y0 [expr {$x + $guard / 2.0}] $guard_y1
@@ -261,16 +274,20 @@ for {set c 0} {$c < $columns} {incr c} {
 # ------------------------------------------------------------------------
 # Its bottom plate comes up to the two x straps of row 1 through tabs in
 # the channels beside it.
-foreach {x0 x1 xv} [list [expr {$tab_left - $tab_metal}] [expr {$trim_xc - $bridge_w / 2.0 - $plate}] $tab_left \
-                         [expr {$trim_xc + $bridge_w / 2.0 + $plate}] [expr {$tab_right + $tab_metal}] $tab_right] {
-    rect m5 $x0 [expr {$bridge_yc - $tab_half}] $x1 [expr {$bridge_yc + $tab_half}]
-    centred via5 $xv $bridge_yc $tab_via $tab_via
+foreach {x0 x1 via_x} [list [expr {$tab_left - $tab_metal}] [expr {$trim_x - $bridge_width / 2.0 - $plate}] $tab_left \
+                         [expr {$trim_x + $bridge_width / 2.0 + $plate}] [expr {$tab_right + $tab_metal}] $tab_right] {
+    rect m5 $x0 [expr {$bridge_y - $tab_half}] $x1 [expr {$bridge_y + $tab_half}]
+    centred via5 $via_x $bridge_y $tab_via $tab_via
 }
 
-# node l: one strap from the block down over the bridge to the trim units
+# node l: a riser in the channel between columns 4 and 5 joins the rows
+# of the block without covering a unit's margin. It meets the strap over
+# the bridge in the channel above row 1, where the guard opens for it.
 set bar_y0 9.0
 set bar_y1 [expr {$bar_y0 + $trim_strap}]
-rect m6 [expr {$trim_xc - $half_strap}] $bar_y0 [expr {$trim_xc + $half_strap}] [expr {[site_y 5] + $half_strap}]
+rect m6 [expr {$trim_x - $half_strap}] $bar_y0 [expr {$trim_x + $half_strap}] [expr {$guard_y0 + $half_strap}]
+rect m6 [expr {$trim_x - $half_strap}] [expr {$guard_y0 - $half_strap}] [expr {$riser_x + $half_strap}] [expr {$guard_y0 + $half_strap}]
+rect m6 [expr {$riser_x - $half_strap}] [expr {$guard_y0 - $half_strap}] [expr {$riser_x + $half_strap}] [expr {[site_y 5] + $half_strap}]
 
 # ------------------------------------------------------------------------
 # trim units
@@ -282,32 +299,33 @@ rect m6 [expr {$trim_xc - $half_strap}] $bar_y0 [expr {$trim_xc + $half_strap}] 
 set trim_plan [list t1 {-0.5 0.5} t0 {0} t2 {-1.5 -0.5 0.5 1.5}]
 set column -1
 foreach {net steps} $trim_plan {
-    set xc [expr {$trim_xc + $column * $trim_dx}]
+    set x_centre [expr {$trim_x + $column * $trim_step_x}]
     set low 1e3
     set high -1e3
     foreach step $steps {
-        set yc [expr {$trim_yc + $step * $trim_dy}]
-        centred mimcap $xc $yc $trim_w $trim_h
-        centred mimcc  $xc $yc $trim_w $trim_h
-        set low  [expr {min($low, $yc)}]
-        set high [expr {max($high, $yc + $trim_h / 2.0)}]
+        set y_centre [expr {$trim_y + $step * $trim_step_y}]
+        centred mimcap $x_centre $y_centre $trim_width $trim_height
+        centred mimcc  $x_centre $y_centre $trim_width $trim_height
+        set low  [expr {min($low, $y_centre)}]
+        set high [expr {max($high, $y_centre + $trim_height / 2.0)}]
     }
-    rect m5 [expr {$xc - $trim_w / 2.0 - $plate}] 0 [expr {$xc + $trim_w / 2.0 + $plate}] [expr {$high + $plate}]
-    rect m6 [expr {$xc - $trim_strap / 2.0}] [expr {$low - $trim_cover}] [expr {$xc + $trim_strap / 2.0}] $bar_y1
-    pin $net m5 $xc 0.5
+    rect m5 [expr {$x_centre - $trim_width / 2.0 - $plate}] 0 [expr {$x_centre + $trim_width / 2.0 + $plate}] [expr {$high + $plate}]
+    rect m6 [expr {$x_centre - $trim_strap / 2.0}] [expr {$low - $trim_cover}] [expr {$x_centre + $trim_strap / 2.0}] $bar_y1
+    pin $net m5 $x_centre 0.5
     incr column
 }
-rect m6 [expr {$trim_xc - $trim_dx - $trim_strap / 2.0}] $bar_y0 \
-    [expr {$trim_xc + $trim_dx + $trim_strap / 2.0}] $bar_y1
+rect m6 [expr {$trim_x - $trim_step_x - $trim_strap / 2.0}] $bar_y0 \
+    [expr {$trim_x + $trim_step_x + $trim_strap / 2.0}] $bar_y1
 
 # ------------------------------------------------------------------------
 # node x: TopMetal2 trunks over the outer columns of the x sites
 # ------------------------------------------------------------------------
 foreach c {1 8} {
-    set xc [site_x $c]
-    rect m7 [expr {$xc - $half_strap}] 0 [expr {$xc + $half_strap}] [expr {[site_y 6] + $half_strap}]
+    set x_centre [site_x $c]
+    set y1 [expr {$c == 1 ? $height : [site_y 6] + $half_strap}]
+    rect m7 [expr {$x_centre - $half_strap}] 0 [expr {$x_centre + $half_strap}] $y1
     for {set r 1} {$r <= 6} {incr r} {
-        centred via6 $xc [site_y $r] 1.9 1.9
+        centred via6 $x_centre [site_y $r] 1.9 1.9
     }
 }
 
@@ -327,12 +345,12 @@ set buses {p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl}
 array set bus_y {}
 set k 0
 foreach net $buses {
-    set bus_y($net) [expr {$bus_y0 + $k * $bus_dy}]
-    rect m3 0 [expr {$bus_y($net) - $bus_w / 2.0}] $width [expr {$bus_y($net) + $bus_w / 2.0}]
+    set bus_y($net) [expr {$bus_start + $k * $bus_step}]
+    rect m3 0 [expr {$bus_y($net) - $bus_width / 2.0}] $width [expr {$bus_y($net) + $bus_width / 2.0}]
     incr k
 }
 
-set half_track [expr {$track_w / 2.0}]
+set half_track [expr {$track_width / 2.0}]
 set drop_y     [expr {$shield_y1 + 0.3}]
 for {set c 1} {$c <= 8} {incr c} {
     set tracks {}
@@ -344,20 +362,20 @@ for {set c 1} {$c <= 8} {incr c} {
         set top_y($net) [via_y $r]
     }
     foreach net $tracks {
-        set x [expr {$c * $pitch + $track_x0 + [lsearch -exact $tracks $net] * $track_dx}]
-        set y_bus $bus_y($net)
-        set y_top [expr {$top_y($net) + 0.2}]
+        set x [expr {$c * $pitch + $track_start + [lsearch -exact $tracks $net] * $track_step}]
+        set bus_level $bus_y($net)
+        set y_upper [expr {$top_y($net) + 0.2}]
         if {$c == $trim_col} {
             # down to Metal2 through a short Metal3 stub above the shield
-            rect m4 [expr {$x - $half_track}] [expr {$drop_y + 0.35}] [expr {$x + $half_track}] $y_top
+            rect m4 [expr {$x - $half_track}] [expr {$drop_y + 0.35}] [expr {$x + $half_track}] $y_upper
             rect m3 [expr {$x - $half_track}] $drop_y [expr {$x + $half_track}] [expr {$drop_y + 0.9}]
             centred via3 $x [expr {$drop_y + 0.6}] 0.3 0.3
             centred via2 $x [expr {$drop_y + 0.2}] 0.3 0.3
-            rect m2 [expr {$x - $half_track}] [expr {$y_bus - 0.2}] [expr {$x + $half_track}] [expr {$drop_y + 0.4}]
-            centred via2 $x $y_bus 0.3 0.3
+            rect m2 [expr {$x - $half_track}] [expr {$bus_level - 0.2}] [expr {$x + $half_track}] [expr {$drop_y + 0.4}]
+            centred via2 $x $bus_level 0.3 0.3
         } else {
-            rect m4 [expr {$x - $half_track}] [expr {$y_bus - 0.2}] [expr {$x + $half_track}] $y_top
-            centred via3 $x $y_bus 0.3 0.3
+            rect m4 [expr {$x - $half_track}] [expr {$bus_level - 0.2}] [expr {$x + $half_track}] $y_upper
+            centred via3 $x $bus_level 0.3 0.3
         }
         for {set r 1} {$r <= 6} {incr r} {
             if {[info exists site($r,$c)] && $site($r,$c) eq $net} {
@@ -368,10 +386,48 @@ for {set c 1} {$c <= 8} {incr c} {
 }
 
 # ------------------------------------------------------------------------
+# lower edge
+# ------------------------------------------------------------------------
+# p on Metal2 down from the buses, vrl on Metal4. The trim plates, l, and
+# the x trunk of column 8 reach the edge as drawn.
+foreach {net layer x w} $frame_edge(switch_array,ports) {
+    if {[string match p* $net]} {
+        rect m2 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [expr {$bus_y($net) + 0.2}]
+        centred m2   $x $bus_y($net) 0.3 0.4
+        centred via2 $x $bus_y($net) 0.2 0.2
+    } elseif {$net eq "vrl"} {
+        rect m4 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [expr {$bus_y($net) + 0.3}]
+        centred via3 $x $bus_y($net) 0.2 0.2
+    } elseif {$net eq "l"} {
+        rect m6 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [expr {$trim_y + $trim_step_y}]
+    }
+}
+
+# ------------------------------------------------------------------------
+# channel
+# ------------------------------------------------------------------------
+# The lines pass under the dummy column on the right; vss meets the
+# dummies' bottom plates in the top row.
+foreach {net x w} $frame_channel {
+    rect m2 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] $height
+    if {$net eq "vss"} {
+        set y [site_y [expr {$rows - 1}]]
+        centred m2   $x $y 0.4 0.4
+        centred via2 $x $y 0.2 0.2
+        centred m3   $x $y 0.4 0.4
+        centred via3 $x $y 0.2 0.2
+        centred m4   $x $y 0.4 0.4
+        centred via4 $x $y 0.3 0.3
+    } else {
+        pin $net m2 $x [expr {$height / 2.0}]
+    }
+}
+
+# ------------------------------------------------------------------------
 # pins and boundary
 # ------------------------------------------------------------------------
 pin x m7 [site_x 1] 0.5
-pin l m6 $trim_xc [expr {($bar_y0 + $bar_y1) / 2.0}]
+pin l m6 $trim_x [expr {($bar_y0 + $bar_y1) / 2.0}]
 foreach net $buses {
     pin $net m3 0.5 $bus_y($net)
 }

@@ -40,9 +40,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc centred {layer xc yc w h} {
-    rect $layer [expr {$xc - $w / 2.0}] [expr {$yc - $h / 2.0}] \
-        [expr {$xc + $w / 2.0}] [expr {$yc + $h / 2.0}]
+proc centred {layer x_centre y_centre w h} {
+    rect $layer [expr {$x_centre - $w / 2.0}] [expr {$y_centre - $h / 2.0}] \
+        [expr {$x_centre + $w / 2.0}] [expr {$y_centre + $h / 2.0}]
 }
 
 # ports take the schematic's order
@@ -115,8 +115,8 @@ proc place {cell x y} {
 # ------------------------------------------------------------------------
 # placement
 # ------------------------------------------------------------------------
-set inv_n_x    1.5
-set inv_p_x    4.4
+set inverter_n_x    1.5
+set inverter_p_x    4.4
 set track_p_x  7.9
 set track_n_x 11.6
 set hold_x    14.6
@@ -134,8 +134,8 @@ foreach k {0 1} {
 }
 # Without a top gate contact the generator centres the outline, not the
 # diffusion, so the inverter is lowered to bring its drains onto row_y.
-place elvs_sample_inv_n   $inv_n_x   [expr {$row_y - 0.11}]
-place elvs_sample_inv_p   $inv_p_x   [expr {$row_y - 0.095}]
+place elvs_sample_inv_n   $inverter_n_x   [expr {$row_y - 0.11}]
+place elvs_sample_inv_p   $inverter_p_x   [expr {$row_y - 0.095}]
 place elvs_sample_track_p $track_p_x $row_y
 place elvs_sample_track_n $track_n_x $row_y
 place elvs_sample_hold    $hold_x    $row_y
@@ -150,7 +150,7 @@ place elvs_sample_reset   $reset_r_x $row_y
 set half_strap [expr {$strap / 2.0}]
 set top_y      [site_y [expr {$rows - 1}]]
 set x_via_x    [expr {$reset_x - 0.32}]
-set pad_x1     38.9
+set pad_right     38.9
 
 for {set c 0} {$c < $columns} {incr c} {
     set y0 [site_y 0]
@@ -159,7 +159,7 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 rect m6 [expr {[site_x 0] - $half_strap}] [expr {$top_y - $half_strap}] \
     [expr {[site_x [expr {$columns - 1}]] + $half_strap}] [expr {$top_y + $half_strap}]
-rect m6 [site_x [expr {$columns - 1}]] [expr {$stack_y - $half_strap}] $pad_x1 [expr {$stack_y + $half_strap}]
+rect m6 [site_x [expr {$columns - 1}]] [expr {$stack_y - $half_strap}] $pad_right [expr {$stack_y + $half_strap}]
 
 # ------------------------------------------------------------------------
 # node s: Metal5 spines between the Cs columns
@@ -233,11 +233,11 @@ rect m4 [expr {$vref0_x - 0.15}] 0.3 [expr {$vref0_x + 0.15}] [expr {$lower_y + 
 # inverter: NMOS source on the left to vss, PMOS source on the right to
 # vdda, drains joined between them
 set link_x 2.8
-rect m1 0.3 [expr {$row_y - 0.1}] [expr {$inv_n_x - 0.2}] [expr {$row_y + 0.1}]
+rect m1 0.3 [expr {$row_y - 0.1}] [expr {$inverter_n_x - 0.2}] [expr {$row_y + 0.1}]
 rect m1 0.3 [expr {$row_y - 0.1}] 0.6 $vss_y0
-rect m1 [expr {$inv_n_x + 0.3}] [expr {$row_y - 0.1}] [expr {$inv_p_x - 0.3}] [expr {$row_y + 0.1}]
-rect m1 [expr {$inv_p_x + 0.3}] [expr {$row_y - 0.1}] [expr {$inv_p_x + 0.9}] [expr {$row_y + 0.1}]
-rect m1 [expr {$inv_p_x + 0.6}] $vdda_y0 [expr {$inv_p_x + 0.9}] [expr {$row_y + 0.1}]
+rect m1 [expr {$inverter_n_x + 0.3}] [expr {$row_y - 0.1}] [expr {$inverter_p_x - 0.3}] [expr {$row_y + 0.1}]
+rect m1 [expr {$inverter_p_x + 0.3}] [expr {$row_y - 0.1}] [expr {$inverter_p_x + 0.9}] [expr {$row_y + 0.1}]
+rect m1 [expr {$inverter_p_x + 0.6}] $vdda_y0 [expr {$inverter_p_x + 0.9}] [expr {$row_y + 0.1}]
 
 # s_trkb: up to the gate bar above the track PMOS
 set bar_y [expr {$row_y + 2.22}]
@@ -253,9 +253,9 @@ centred via2 $track_p_x $bar_y 0.3 0.2
 # s_trk: Metal1 under the inverter, Metal2 along the edge. The stubs up to
 # the gate bars are as wide as the bars' via pads, to avoid Metal2 notches.
 set gate_y [expr {$row_y - 1.0}]
-rect m1 [expr {$inv_n_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$inv_p_x + 0.1}] [expr {$gate_y + 0.1}]
-rect m1 [expr {$inv_n_x - 0.1}] $gate_y [expr {$inv_n_x + 0.1}] [expr {$row_y - 0.4}]
-rect m1 [expr {$inv_p_x - 0.1}] $gate_y [expr {$inv_p_x + 0.1}] [expr {$row_y - 0.5}]
+rect m1 [expr {$inverter_n_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$inverter_p_x + 0.1}] [expr {$gate_y + 0.1}]
+rect m1 [expr {$inverter_n_x - 0.1}] $gate_y [expr {$inverter_n_x + 0.1}] [expr {$row_y - 0.4}]
+rect m1 [expr {$inverter_p_x - 0.1}] $gate_y [expr {$inverter_p_x + 0.1}] [expr {$row_y - 0.5}]
 rect m1 [expr {$link_x - 0.3}] [expr {$gate_y - 0.15}] [expr {$link_x + 0.3}] [expr {$gate_y + 0.15}]
 centred via1 $link_x $gate_y 0.3 0.3
 rect m2 [expr {$link_x - 0.15}] $edge_y0 [expr {$link_x + 0.15}] [expr {$gate_y + 0.15}]
@@ -263,7 +263,7 @@ rect m2 [expr {$link_x - 0.15}] $edge_y0 [expr {$track_n_x + 0.36}] $edge_y1
 rect m2 [expr {$track_n_x - 0.36}] $edge_y0 [expr {$track_n_x + 0.36}] [expr {$row_y - 2.22}]
 
 # the inverter PMOS shares the well of the track PMOS and its ring
-rect nwell [expr {$inv_p_x + 0.5}] [expr {$row_y - 1.35}] [expr {$track_p_x - 1.2}] [expr {$row_y + 1.35}]
+rect nwell [expr {$inverter_p_x + 0.5}] [expr {$row_y - 1.35}] [expr {$track_p_x - 1.2}] [expr {$row_y + 1.35}]
 
 # s_hold
 rect m2 [expr {$hold_x - 0.36}] $edge_y0 [expr {$hold_x + 0.36}] [expr {$row_y - 2.72}]
@@ -317,7 +317,7 @@ foreach via {via1 via2 via3 via4} {
 rect m5 [expr {$tie_x - 0.5}] $vss_y0 [expr {$tie_x + 0.5}] 11.0
 
 # vdda runs on Metal1 under the PMOS
-rect m1 [expr {$inv_p_x + 0.6}] $vdda_y0 [expr {$track_p_x + 1.4}] $vdda_y1
+rect m1 [expr {$inverter_p_x + 0.6}] $vdda_y0 [expr {$track_p_x + 1.4}] $vdda_y1
 rect m1 [expr {$track_p_x - 1.1}] $vdda_y0 [expr {$track_p_x - 0.8}] [expr {$row_y - 2.55}]
 
 # ------------------------------------------------------------------------
