@@ -2,7 +2,7 @@
 # Makefile   netlists, logic build, testbenches and sign-off
 # ------------------------------------------------------------------------
 CELLS    := elvs_sample elvs_sscmp elvs_mux elvs_dac_array elvs_dac_switch elvs_sacmp
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/elvs_core.spice
 CONFIG   := signoff/elvsarcolumn.toml
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc
 
@@ -22,6 +22,14 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(XHOME)/.xschem
 	cd xschem && HOME=$(XHOME) $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
+	@test -s $@
+	@! grep -nE '\bnet[0-9]+\b' $@ || (echo "$@: unlabelled pin" && rm -f $@ && false)
+
+# The column includes elvs_core as a subcircuit, and the leaves' symbols
+# call the extracted cells that signoff supplies.
+build/netlist/elvs_core.spice: xschem/elvs_core.sch $(CELLS:%=xschem/%.sym) xschem/xschemrc
+	@mkdir -p build/netlist $(XHOME)/.xschem
+	cd xschem && HOME=$(XHOME) $(XSCHEM) --tcl 'set top_is_subckt 1' -o ../build/netlist -N elvs_core.spice elvs_core.sch
 	@test -s $@
 	@! grep -nE '\bnet[0-9]+\b' $@ || (echo "$@: unlabelled pin" && rm -f $@ && false)
 

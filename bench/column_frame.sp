@@ -8,6 +8,7 @@ elvs_column offset frame then conversions
 .include "@NETLIST@"
 .include "@STDCELLS@"
 .include "@ROOT@/spice/elvs_ctrl_cosim.spice"
+.include "@ROOT@/build/netlist/elvs_core.spice"
 .include "@ROOT@/spice/elvs_column.spice"
 
 * ------------------------------------------------------------------------
@@ -116,7 +117,7 @@ xcol vin ramp
 * reset. At slow_cold the 80 ns integration otherwise grows the step to
 * 10 ns, and a step that spans the onset of regeneration flips the hold
 * latch, which resets the StrongARM before it decides.
-bpace pace 0 v = ({vdd} - v(xcol.xsacmp.rst))*sin(8*3.141592653589793*(time - {first})/{period})
+bpace pace 0 v = ({vdd} - v(xcol.xcore.xsacmp.rst))*sin(8*3.141592653589793*(time - {first})/{period})
 cpace pace 0 1p
 
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)

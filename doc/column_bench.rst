@@ -87,7 +87,7 @@ the specification gates it yet.
 The deck runs ``.tran 1n STOP 0 50n uic``, so quiet cycles take steps of up to 50 ns. The clock
 source has edges of 100 ps, placed so that their 50 % points fall where the 1 ns edges had
 theirs. While the StrongARM evaluates, a behavioural source drives a sine of 78 ns onto an
-isolated 1 pF capacitor, gated by vdda - v(xcol.xsacmp.rst), which holds the step near 1 ns
+isolated 1 pF capacitor, gated by vdda - v(xcol.xcore.xsacmp.rst), which holds the step near 1 ns
 from each evaluating edge to the self-timed reset. Without it the StrongARM at slow_cold was
 reset before it decided when one step spanned the start of its regeneration (design note
 "Column time step while the StrongARM evaluates"). The vdda charge of a frame is still the

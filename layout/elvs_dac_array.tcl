@@ -219,8 +219,12 @@ set ring_x1 [site_x [expr {$columns - 1}]]
 set ring_y0 [site_y 0]
 set ring_y1 [site_y [expr {$rows - 1}]]
 set ring_gap [expr {$pitch / 2.0 + ($pitch - $unit) / 2.0}]
+foreach {net layer x w} $frame_edge(switch_array,ports) {
+    if {$net eq "l"} { set l_port [list $x $w] }
+}
+lassign $l_port l_port_x l_port_width
 rect m6 [expr {$ring_x0 - $half_strap}] [expr {$ring_y0 - $half_strap}] \
-    [expr {$trim_x - $ring_gap}] [expr {$ring_y0 + $half_strap}]
+    [expr {$l_port_x - $l_port_width / 2.0 - $guard - 0.05}] [expr {$ring_y0 + $half_strap}]
 rect m6 [expr {$trim_x + $ring_gap}] [expr {$ring_y0 - $half_strap}] \
     [expr {$ring_x1 + $half_strap}] [expr {$ring_y0 + $half_strap}]
 rect m6 [expr {$ring_x0 - $half_strap}] [expr {$ring_y1 - $half_strap}] \
@@ -314,7 +318,7 @@ foreach {net steps} $trim_plan {
     pin $net m5 $x_centre 0.5
     incr column
 }
-rect m6 [expr {$trim_x - $trim_step_x - $trim_strap / 2.0}] $bar_y0 \
+rect m6 [expr {$l_port_x - $l_port_width / 2.0}] $bar_y0 \
     [expr {$trim_x + $trim_step_x + $trim_strap / 2.0}] $bar_y1
 
 # ------------------------------------------------------------------------
@@ -388,8 +392,9 @@ for {set c 1} {$c <= 8} {incr c} {
 # ------------------------------------------------------------------------
 # lower edge
 # ------------------------------------------------------------------------
-# p on Metal2 down from the buses, vrl on Metal4. The trim plates, l, and
-# the x trunk of column 8 reach the edge as drawn.
+# p on Metal2 down from the buses, vrl on Metal4, and l on TopMetal1 down
+# from its bar, beside the trim plates rather than over them, because
+# with a trim unit on every fF from l to its plate adds to the bridge.
 foreach {net layer x w} $frame_edge(switch_array,ports) {
     if {[string match p* $net]} {
         rect m2 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [expr {$bus_y($net) + 0.2}]
@@ -399,7 +404,9 @@ foreach {net layer x w} $frame_edge(switch_array,ports) {
         rect m4 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [expr {$bus_y($net) + 0.3}]
         centred via3 $x $bus_y($net) 0.2 0.2
     } elseif {$net eq "l"} {
-        rect m6 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [expr {$trim_y + $trim_step_y}]
+        rect m6 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] $bar_y1
+        rect m6 [expr {$x + $w / 2.0}] [expr {$trim_y - $trim_step_y / 2.0 - $trim_cover}] \
+            [expr {$trim_x - $trim_step_x}] $bar_y1
     }
 }
 

@@ -553,15 +553,16 @@ centred via6 $x [expr {$y_x_jog + 1.0}] 1.9 1.9
 rect m7 [expr {$x - $w / 2.0}] [expr {$y_x_jog - 1.0}] [expr {$x + $w / 2.0}] $height
 pin x m7 $x [expr {$height - 1.0}]
 
-# l: up to TopMetal1 beside the t plates, across to the array's l
+# l: Metal3 under the t plates, up to TopMetal1 clear of them
 lassign $upper(l) layer x w
 via via2 $l_column $y_l_jog
-via via3 $l_column $y_l_jog
+rect m3 [expr {$x - 0.2}] [expr {$y_l_jog - 0.15}] [expr {$l_column + 0.2}] [expr {$y_l_jog + 0.15}]
 centred m3 $l_column $y_l_jog 0.4 0.4
-centred m4 $l_column $y_l_jog 0.4 0.4
-centred via4 $l_column $y_l_jog 0.3 0.3
-centred via5 $l_column $y_l_jog 0.62 0.62
-rect m6 [expr {$x - $w / 2.0}] [expr {$y_l_jog - 1.0}] [expr {$l_column + 0.9}] $height
+centred m4 $x $y_l_jog 0.4 0.4
+centred via3 $x $y_l_jog 0.2 0.2
+centred via4 $x $y_l_jog 0.3 0.3
+centred via5 $x $y_l_jog 0.62 0.62
+rect m6 [expr {$x - $w / 2.0}] [expr {$y_l_jog - 1.0}] [expr {$x + $w / 2.0}] $height
 pin l m6 $x [expr {$height - 0.5}]
 
 # ------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* elvs_column.spice   one ADC column over its five cells
+* elvs_column.spice   one ADC column: logic, drivers and elvs_core
 * ------------------------------------------------------------------------
 .subckt elvs_column vin ramp
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
@@ -71,21 +71,9 @@ xrsan  sa_low   outn    vddd vss sg13g2_buf_1
 * analog cells
 * ------------------------------------------------------------------------
 * tap5 is vcm: the reset level of x, xr and l, and vref0
-xsample vin x xr tap5 trk xrst hold tap5 vdda vss
-+ saclk outp outn az selramp ssen ss_out elvs_sample
-
-xsscmp  ramp vin az selramp ssen ss_out vdda vss elvs_sscmp
-
-xmux
+xcore vin ramp
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ vrl vrh vdda vss elvs_mux
-
-xdacsw  x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 tr0 tr1 tr2 xrst tap5
-+ p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss
-+ tap5 trk hold saclk outp outn az selramp ssen ss_out elvs_dac_switch
-xdacar  x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 vss
-+ tap5 tap5 trk hold xrst saclk outp outn az selramp ssen ss_out vdda elvs_dac_array
-
-xsacmp  x xr saclk outp outn vdda vss elvs_sacmp
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 tr0 tr1 tr2
++ xrst trk hold saclk az selramp ssen outp outn ss_out vdda vss elvs_core
 .ends elvs_column

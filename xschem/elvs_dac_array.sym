@@ -1,0 +1,98 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {type=primitive
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 580 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=x dir=inout}
+T {x} -75 -5 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=l dir=inout}
+T {l} -75 15 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=p0 dir=inout}
+T {p0} -75 35 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=p1 dir=inout}
+T {p1} -75 55 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=p2 dir=inout}
+T {p2} -75 75 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=p3 dir=inout}
+T {p3} -75 95 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=p4 dir=inout}
+T {p4} -75 115 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=p5 dir=inout}
+T {p5} -75 135 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=p6 dir=inout}
+T {p6} -75 155 0 0 0.15 0.15 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=p7 dir=inout}
+T {p7} -75 175 0 0 0.15 0.15 {}
+L 4 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=p8 dir=inout}
+T {p8} -75 195 0 0 0.15 0.15 {}
+L 4 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=vrl dir=inout}
+T {vrl} -75 215 0 0 0.15 0.15 {}
+L 4 -100 240 -80 240 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=t0 dir=inout}
+T {t0} -75 235 0 0 0.15 0.15 {}
+L 4 -100 260 -80 260 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=t1 dir=inout}
+T {t1} -75 255 0 0 0.15 0.15 {}
+L 4 -100 280 -80 280 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=t2 dir=inout}
+T {t2} -75 275 0 0 0.15 0.15 {}
+L 4 -100 300 -80 300 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=vss dir=inout}
+T {vss} -75 295 0 0 0.15 0.15 {}
+L 4 -100 320 -80 320 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=vcm dir=inout}
+T {vcm} -75 315 0 0 0.15 0.15 {}
+L 4 -100 340 -80 340 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=vref0 dir=inout}
+T {vref0} -75 335 0 0 0.15 0.15 {}
+L 4 -100 360 -80 360 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=trk dir=inout}
+T {trk} -75 355 0 0 0.15 0.15 {}
+L 4 -100 380 -80 380 {}
+B 5 -102.5 377.5 -97.5 382.5 {name=hold dir=inout}
+T {hold} -75 375 0 0 0.15 0.15 {}
+L 4 -100 400 -80 400 {}
+B 5 -102.5 397.5 -97.5 402.5 {name=xrst dir=inout}
+T {xrst} -75 395 0 0 0.15 0.15 {}
+L 4 -100 420 -80 420 {}
+B 5 -102.5 417.5 -97.5 422.5 {name=saclk dir=inout}
+T {saclk} -75 415 0 0 0.15 0.15 {}
+L 4 -100 440 -80 440 {}
+B 5 -102.5 437.5 -97.5 442.5 {name=outp dir=inout}
+T {outp} -75 435 0 0 0.15 0.15 {}
+L 4 -100 460 -80 460 {}
+B 5 -102.5 457.5 -97.5 462.5 {name=outn dir=inout}
+T {outn} -75 455 0 0 0.15 0.15 {}
+L 4 -100 480 -80 480 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=az dir=inout}
+T {az} -75 475 0 0 0.15 0.15 {}
+L 4 -100 500 -80 500 {}
+B 5 -102.5 497.5 -97.5 502.5 {name=selramp dir=inout}
+T {selramp} -75 495 0 0 0.15 0.15 {}
+L 4 -100 520 -80 520 {}
+B 5 -102.5 517.5 -97.5 522.5 {name=ssen dir=inout}
+T {ssen} -75 515 0 0 0.15 0.15 {}
+L 4 -100 540 -80 540 {}
+B 5 -102.5 537.5 -97.5 542.5 {name=ss_out dir=inout}
+T {ss_out} -75 535 0 0 0.15 0.15 {}
+L 4 -100 560 -80 560 {}
+B 5 -102.5 557.5 -97.5 562.5 {name=vdda dir=inout}
+T {vdda} -75 555 0 0 0.15 0.15 {}
+T {@symname} -60 -40 0 0 0.25 0.25 {}
+T {@name} -60 -60 0 0 0.25 0.25 {}
