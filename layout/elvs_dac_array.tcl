@@ -15,10 +15,10 @@ set guard       1.64
 set columns    10
 set rows        8
 
-# The bridge is sized from the extracted array: 6.33 um puts the best
+# The bridge is sized from the extracted array: 6.25 um puts the best
 # trim code at 3 with elvs_dac_switch and elvs_sample as its load.
 set bridge_width    6.5
-set bridge_height    6.33
+set bridge_height    6.25
 
 set trim_width      1.14
 set trim_height      1.16
