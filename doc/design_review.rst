@@ -216,7 +216,9 @@ below. A run named as pending is listed in ``signoff/pending`` until it exists.
        from the floorplan while the benches simulate the hand-written column.
      - verification gap
      - the column instantiates elvs_core, whose netlist is both simulated and compared in LVS
-     - pending: elvs_core is not built (``signoff/pending``, review_R20)
+     - the LVS of elvs_core in its own configuration on the assembled layout, and the planted
+       fault core_trk_hold_swap, which exchanges trk and hold where elvs_sample meets
+       elvs_dac_array while both leaves still match their own schematics
 
 2 Findings on the model, its deck and the trim
 ----------------------------------------------
