@@ -39,6 +39,10 @@ set drawn {
     elvs_dac_array  {Metal3 Metal4 Metal5 MIM TopMetal1 TopMetal2}
     elvs_dac_switch {Activ GatPoly Metal1 Metal2 Metal3 Metal4}
     elvs_sample     {Activ GatPoly Metal1 Metal2 Metal3 Metal5 MIM TopMetal1}
+    elvs_sacmp      {Activ GatPoly Metal1 Metal2 Metal3 Metal4 TopMetal1}
+    elvs_sscmp      {Activ GatPoly Metal1 Metal2 Metal3 Metal4 MIM}
+    elvs_mux        {Activ GatPoly Metal1 Metal2 Metal3 Metal4}
+    elvs_core       {Metal2 Metal3 Metal4 MIM TopMetal1 TopMetal2}
 }
 foreach {cell layers} $drawn {
     set gds [file join $option(-layout) $cell.gds]
@@ -121,7 +125,7 @@ try {
 # ------------------------------------------------------------------------
 # report
 # ------------------------------------------------------------------------
-foreach name {transfer linearity trim_step elvs_dac_array_layout elvs_dac_switch_layout elvs_sample_layout} {
+foreach name [concat {transfer linearity trim_step} [lmap {cell layers} $drawn {string cat $cell _layout}]] {
     set png [file join $option(-out) $name.png]
     puts [format "%-26s %6.1f kB" [file tail $png] [expr {[file size $png] / 1024.0}]]
 }
