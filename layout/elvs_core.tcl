@@ -51,8 +51,10 @@ foreach cell $leaves {
 # leaf's label, so that the label sits on metal of the top cell.
 proc leaf_label {cell name} {
     load $cell
+    box values -1 -1 -1 -1
     findlabel $name
     set spot [box values]
+    if {$spot eq "-1 -1 -1 -1" || $spot eq ""} { error "$cell has no label $name" }
     select area label
     set layer [setlabel layer]
     select clear
@@ -70,7 +72,7 @@ load elvs_core
 set index 1
 foreach name $port_order {
     lassign $spot($name) x y layer
-    box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    box values [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
     paint $layer
     label $name c $layer
     select area label

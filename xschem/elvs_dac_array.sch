@@ -67,7 +67,7 @@ C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=C10 model=cap_cmim w=6.5e-6 l=6.5
 C {lab_pin.sym} 1100 -330 0 0 {name=l235 lab=l}
 C {lab_pin.sym} 1100 -270 0 0 {name=l236 lab=vrl}
 T {bridge: sized from the extracted array for best trim code 3; top plate on l, so its bottom-plate parasitic lands on x, where it only scales the attenuation} 1400 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=C11 model=cap_cmim w=6.5e-6 l=6.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=C11 model=cap_cmim w=6.5e-6 l=6.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -330 0 0 {name=l237 lab=l}
 C {lab_pin.sym} 1400 -270 0 0 {name=l238 lab=x}
 T {trim units of 1.14 x 1.16 um, about 2.2 fF, 0.5 LSB each (1.14 x 1.14 is under the MIM area rule); top plate on l, and the driven trim net takes the bottom-plate parasitic} 1600 -380 0 0 0.15 0.15 {}
