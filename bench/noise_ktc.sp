@@ -93,7 +93,8 @@ vtrim1 tr1 0 {vdd}
 * ------------------------------------------------------------------------
 xsmp vin x xr tap5 trk xrst hold vref0 vdda 0 elvs_sample
 xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vrl vrh vdda 0 elvs_mux
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vrl vrh vdda 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 trk hold xrst saclk outp outn 0 0 0 0 elvs_mux
 xdsw x l vrl vrh bits bits bits bits bits bits bits bits bits tr1 tr1 bits xrst tap5
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda 0 elvs_dac_switch
 xdar x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 0 elvs_dac_array

@@ -78,7 +78,8 @@ xsscmp  ramp vin az selramp ssen ss_out vdda vss elvs_sscmp
 xmux
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ vrl vrh vdda vss elvs_mux
++ vrl vrh vdda vss
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 tr0 tr1 tr2 trk hold xrst saclk outp outn az selramp ssen ss_out elvs_mux
 
 xdacsw  x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 tr0 tr1 tr2 xrst tap5
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss elvs_dac_switch

@@ -45,6 +45,28 @@ C {iopin.sym} 0 -180 0 0 {name=p37 lab=vrl}
 C {iopin.sym} 0 -160 0 0 {name=p38 lab=vrh}
 C {iopin.sym} 0 -140 0 0 {name=p39 lab=vdda}
 C {iopin.sym} 0 -120 0 0 {name=p40 lab=vss}
+C {iopin.sym} 0 -100 0 0 {name=p41 lab=b0}
+C {iopin.sym} 0 -80 0 0 {name=p42 lab=b1}
+C {iopin.sym} 0 -60 0 0 {name=p43 lab=b2}
+C {iopin.sym} 0 -40 0 0 {name=p44 lab=b3}
+C {iopin.sym} 0 -20 0 0 {name=p45 lab=b4}
+C {iopin.sym} 0 0 0 0 {name=p46 lab=b5}
+C {iopin.sym} 0 20 0 0 {name=p47 lab=b6}
+C {iopin.sym} 0 40 0 0 {name=p48 lab=b7}
+C {iopin.sym} 0 60 0 0 {name=p49 lab=b8}
+C {iopin.sym} 0 80 0 0 {name=p50 lab=trim0}
+C {iopin.sym} 0 100 0 0 {name=p51 lab=trim1}
+C {iopin.sym} 0 120 0 0 {name=p52 lab=trim2}
+C {iopin.sym} 0 140 0 0 {name=p53 lab=trk}
+C {iopin.sym} 0 160 0 0 {name=p54 lab=hold}
+C {iopin.sym} 0 180 0 0 {name=p55 lab=xrst}
+C {iopin.sym} 0 200 0 0 {name=p56 lab=saclk}
+C {iopin.sym} 0 220 0 0 {name=p57 lab=outp}
+C {iopin.sym} 0 240 0 0 {name=p58 lab=outn}
+C {iopin.sym} 0 260 0 0 {name=p59 lab=az}
+C {iopin.sym} 0 280 0 0 {name=p60 lab=selramp}
+C {iopin.sym} 0 300 0 0 {name=p61 lab=ssen}
+C {iopin.sym} 0 320 0 0 {name=p62 lab=ss_out}
 T {select complements} 200 -580 0 0 0.2 0.2 {}
 T {minimum inverters, only for the selects that drive a PMOS} 200 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M1[11:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -240,10 +262,3 @@ C {lab_pin.sym} 2220 -110 0 0 {name=l241 lab=tap19}
 C {lab_pin.sym} 2180 -80 0 0 {name=l242 lab=selb15}
 C {lab_pin.sym} 2220 -50 0 0 {name=l243 lab=vrh}
 C {lab_pin.sym} 2220 -80 0 0 {name=l244 lab=vdda}
-T {wire loads of the two window lines} 2400 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -500 0 0 {name=C1 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2400 -530 0 0 {name=l25 lab=vrl}
-C {lab_pin.sym} 2400 -470 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 -500 0 0 {name=C2 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2500 -530 0 0 {name=l27 lab=vrh}
-C {lab_pin.sym} 2500 -470 0 0 {name=l28 lab=vss}
