@@ -85,9 +85,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc centred {layer xc yc w h} {
-    rect $layer [expr {$xc - $w / 2.0}] [expr {$yc - $h / 2.0}] \
-        [expr {$xc + $w / 2.0}] [expr {$yc + $h / 2.0}]
+proc centred {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
 # ports take the schematic's order
@@ -154,11 +154,11 @@ proc clear_of_frame {x half clear {all_layers 0}} {
     set moved 1
     while {$moved} {
         set moved 0
-        foreach {layer xf wf} $frame_lines {
+        foreach {layer frame_x frame_w} $frame_lines {
             if {$layer ne "m2" && !$all_layers} { continue }
-            set reach [expr {$half + $wf / 2.0 + $clear}]
-            if {abs($x - $xf) < $reach - 1e-6} {
-                set x [expr {ceil(($xf + $reach) * 200.0 - 1e-6) / 200.0}]
+            set reach [expr {$half + $frame_w / 2.0 + $clear}]
+            if {abs($x - $frame_x) < $reach - 1e-6} {
+                set x [expr {ceil(($frame_x + $reach) * 200.0 - 1e-6) / 200.0}]
                 set moved 1
             }
         }
@@ -239,23 +239,24 @@ proc switch_cell {kind w} {
 array set at {}
 proc place {tag name x y} {
     global dev at
-    lassign $dev($name,gate) gx0 gy0 gx1 gy1
-    set y [grid [expr {$y - $gy0}]]
+    lassign $dev($name,gate) gate_left gate_bottom
+    set y [grid [expr {$y - $gate_bottom}]]
     set x [grid $x]
     box values 0 0 0 0
     getcell $name child 0 0 parent ${x}um ${y}um
     set at($tag,x) $x
-    set at($tag,cx) {}
-    foreach offset $dev($name,offsets) { lappend at($tag,cx) [expr {$x + $offset}] }
-    lassign $dev($name,contact) cx0 cy0 cx1 cy1
-    set at($tag,cy) [expr {$y + ($cy0 + $cy1) / 2.0}]
-    lassign $dev($name,pad) px0 py0 px1 py1
-    set at($tag,pad) [expr {$y + ($py0 + $py1) / 2.0}]
+    set at($tag,columns) {}
+    foreach offset $dev($name,offsets) { lappend at($tag,columns) [expr {$x + $offset}] }
+    lassign $dev($name,contact) contact_left contact_bottom contact_right contact_top
+    set at($tag,contact_y) [expr {$y + ($contact_bottom + $contact_top) / 2.0}]
+    lassign $dev($name,pad) pad_left pad_bottom pad_right pad_top
+    set at($tag,gate_y) [expr {$y + ($pad_bottom + $pad_top) / 2.0}]
     # The Metal1 of a narrow NMOS contact is under the kit's 0.09 um2;
     # it grows over the gate's end, away from the gate contact.
-    if {$dev($name,kind) eq "n" && $cy1 - $cy0 < 0.5} {
-        foreach cx $at($tag,cx) {
-            rect m1 [expr {$cx - 0.15}] [expr {$y + $cy0}] [expr {$cx + 0.15}] [expr {$y + $cy1 + 0.15}]
+    if {$dev($name,kind) eq "n" && $contact_top - $contact_bottom < 0.5} {
+        foreach column_x $at($tag,columns) {
+            rect m1 [expr {$column_x - 0.15}] [expr {$y + $contact_bottom}] \
+                [expr {$column_x + 0.15}] [expr {$y + $contact_top + 0.15}]
         }
     }
 }
@@ -263,20 +264,20 @@ proc place {tag name x y} {
 # contact columns of the even (window line) or odd (tap) set
 proc contacts {tag parity} {
     global at
-    set xs {}
+    set points {}
     set i 0
-    foreach x $at($tag,cx) {
-        if {$i % 2 == $parity} { lappend xs $x }
+    foreach x $at($tag,columns) {
+        if {$i % 2 == $parity} { lappend points $x }
         incr i
     }
-    return $xs
+    return $points
 }
 
 # Columns from a device's contacts to a bus line, with a via there
 proc to_line {tag parity line} {
     global at line_y
     foreach x [contacts $tag $parity] {
-        column $x $at($tag,cy) $line_y($line)
+        column $x $at($tag,contact_y) $line_y($line)
         via via2 $x $line_y($line)
     }
 }
@@ -284,8 +285,8 @@ proc to_line {tag parity line} {
 # every size is drawn before the top cell is opened
 set inv_n [mos_cell n 0.3 1 b]
 set inv_p [mos_cell p 0.6 1 b]
-foreach {k nl nh pl ph} $windows {
-    foreach {kind w} [list n $nl n $nh p $pl p $ph] {
+foreach {k n_low n_high p_low p_high} $windows {
+    foreach {kind w} [list n $n_low n $n_high p $p_low p $p_high] {
         if {$w > 0} { switch_cell $kind $w }
     }
 }
@@ -296,8 +297,8 @@ foreach {k nl nh pl ph} $windows {
 load elvs_mux
 
 array set window {}
-foreach {k nl nh pl ph} $windows {
-    set window($k) [list $nl $nh $pl $ph]
+foreach {k n_low n_high p_low p_high} $windows {
+    set window($k) [list $n_low $n_high $p_low $p_high]
 }
 
 # every select input, sel link and selb link by window
@@ -313,13 +314,13 @@ proc inverter {k x} {
     place i${k}p $inv_p $x $y_pbot
     lassign [contacts i${k}n 0] x_drain
     lassign [contacts i${k}n 1] x_source
-    column $x_drain $at(i${k}n,cy) $y_selb_link
+    column $x_drain $at(i${k}n,contact_y) $y_selb_link
     via via1 $x_drain $y_selb_link
-    column $x_source $at(i${k}n,cy) $line_y(vss_low)
+    column $x_source $at(i${k}n,contact_y) $line_y(vss_low)
     via via2 $x_source $line_y(vss_low)
-    column $x_source $at(i${k}p,cy) $line_y(vdda)
+    column $x_source $at(i${k}p,contact_y) $line_y(vdda)
     via via2 $x_source $line_y(vdda)
-    spine $x $at(i${k}n,pad) $y_sel_link
+    spine $x $at(i${k}n,gate_y) $y_sel_link
     lappend sel_link($k) $x
     lappend selb_link($k) $x_drain
 }
@@ -334,7 +335,7 @@ proc select_input {k x inverted} {
     if {$inverted} {
         column $x 0 $y_plink
         via via1 $x $y_plink
-        spine $at(i${k}p,x) $at(i${k}p,pad) $y_plink
+        spine $at(i${k}p,x) $at(i${k}p,gate_y) $y_plink
         link $at(i${k}p,x) $x $y_plink
     } else {
         column $x 0 $y_sel_link
@@ -349,12 +350,12 @@ proc place_switch {k kind w tap out x} {
     set name [switch_cell $kind $w]
     if {$kind eq "n"} {
         place $tag $name $x $y_nbot
-        spine $x $at($tag,pad) $y_sel_link
+        spine $x $at($tag,gate_y) $y_sel_link
         lappend sel_link($k) $x
         to_line $tag 0 ${out}_n
     } else {
         place $tag $name $x $y_pbot
-        spine $x $at($tag,pad) $y_selb_link
+        spine $x $at($tag,gate_y) $y_selb_link
         lappend selb_link($k) $x
         to_line $tag 0 ${out}_p
     }
@@ -381,44 +382,44 @@ foreach group $groups {
         set x [expr {$x_sel + 0.1}]
     }
 
-    set x_n $x
-    set x_p $x
+    set x_nmos $x
+    set x_pmos $x
     set top_tap -1
     set n_list {}
     set p_list {}
-    foreach w_k [concat $k $extra] {
-        lassign $window($w_k) nl nh pl ph
-        if {$nl > 0} { lappend n_list [list $w_k $nl $w_k vrl] }
-        if {$nh > 0} { lappend n_list [list $w_k $nh [expr {$w_k + 4}] vrh] }
-        if {$pl > 0} { lappend p_list [list $w_k $pl $w_k vrl] }
-        if {$ph > 0} { lappend p_list [list $w_k $ph [expr {$w_k + 4}] vrh] }
+    foreach member [concat $k $extra] {
+        lassign $window($member) n_low n_high p_low p_high
+        if {$n_low > 0}  { lappend n_list [list $member $n_low $member vrl] }
+        if {$n_high > 0} { lappend n_list [list $member $n_high [expr {$member + 4}] vrh] }
+        if {$p_low > 0}  { lappend p_list [list $member $p_low $member vrl] }
+        if {$p_high > 0} { lappend p_list [list $member $p_high [expr {$member + 4}] vrh] }
     }
     foreach item $n_list {
-        lassign $item w_k w tap out
+        lassign $item member w tap out
         set half $dev([switch_cell n $w],half)
-        set xc [clear_of_frame [expr {$x_n + $gap + $half}] [expr {$half - 0.05}] $frame_clear]
-        place_switch $w_k n $w $tap $out $xc
-        set x_n [expr {$xc + $half}]
+        set centre [clear_of_frame [expr {$x_nmos + $gap + $half}] [expr {$half - 0.05}] $frame_clear]
+        place_switch $member n $w $tap $out $centre
+        set x_nmos [expr {$centre + $half}]
         set top_tap [expr {max($top_tap, $tap)}]
     }
     set late {}
     foreach item $p_list {
         if {[lindex $item 2] <= $top_tap} { lappend late $item; continue }
-        lassign $item w_k w tap out
+        lassign $item member w tap out
         set half $dev([switch_cell p $w],half)
-        set xc [clear_of_frame [expr {$x_p + $gap + $half}] [expr {$half - 0.05}] $frame_clear]
-        place_switch $w_k p $w $tap $out $xc
-        set x_p [expr {$xc + $half}]
+        set centre [clear_of_frame [expr {$x_pmos + $gap + $half}] [expr {$half - 0.05}] $frame_clear]
+        place_switch $member p $w $tap $out $centre
+        set x_pmos [expr {$centre + $half}]
     }
-    set x_p [expr {max($x_p, $x_n)}]
+    set x_pmos [expr {max($x_pmos, $x_nmos)}]
     foreach item $late {
-        lassign $item w_k w tap out
+        lassign $item member w tap out
         set half $dev([switch_cell p $w],half)
-        set xc [clear_of_frame [expr {$x_p + $gap + $half}] [expr {$half - 0.05}] $frame_clear]
-        place_switch $w_k p $w $tap $out $xc
-        set x_p [expr {$xc + $half}]
+        set centre [clear_of_frame [expr {$x_pmos + $gap + $half}] [expr {$half - 0.05}] $frame_clear]
+        place_switch $member p $w $tap $out $centre
+        set x_pmos [expr {$centre + $half}]
     }
-    set cursor [expr {max($x_n, $x_p)}]
+    set cursor [expr {max($x_nmos, $x_pmos)}]
 }
 set right_end $cursor
 
@@ -426,12 +427,12 @@ set right_end $cursor
 # gate links
 # ------------------------------------------------------------------------
 foreach k [array names sel_link] {
-    set xs [lsort -real $sel_link($k)]
-    link [lindex $xs 0] [lindex $xs end] $y_sel_link
+    set points [lsort -real $sel_link($k)]
+    link [lindex $points 0] [lindex $points end] $y_sel_link
 }
 foreach k [array names selb_link] {
-    set xs [lsort -real $selb_link($k)]
-    link [lindex $xs 0] [lindex $xs end] $y_selb_link
+    set points [lsort -real $selb_link($k)]
+    link [lindex $points 0] [lindex $points end] $y_selb_link
 }
 
 # ------------------------------------------------------------------------
