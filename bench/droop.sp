@@ -94,7 +94,7 @@ xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 t
 xdsw x l vrl vrh bits bits bits bits bits bits bits bits b8 tr1 tr1 bits xrst tap5
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda 0 elvs_dac_switch
 xdar x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 0 elvs_dac_array
-xsa  x xr saclk outp outn vdda 0 elvs_sacmp
+xsa  x xr saclk outp outn vdda 0 vin 0 0 0 0 elvs_sacmp
 xbp  outp_buf outp vdda 0 sg13g2_buf_1
 xbn  outn_buf outn vdda 0 sg13g2_buf_1
 
@@ -105,7 +105,7 @@ xmuxh tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 xdswh xh lh vrlh vrhh bits bits bits bits bits bits bits bits b8 tr1 tr1 bits xrst tap5
 + p0h p1h p2h p3h p4h p5h p6h p7h p8h t0h t1h t2h vdda 0 elvs_dac_switch
 xdarh xh lh p0h p1h p2h p3h p4h p5h p6h p7h p8h vrlh t0h t1h t2h 0 elvs_dac_array
-xsah  xh xrh saclk outph outnh vdda 0 elvs_sacmp
+xsah  xh xrh saclk outph outnh vdda 0 vin 0 0 0 0 elvs_sacmp
 xbph  outph_buf outph vdda 0 sg13g2_buf_1
 xbnh  outnh_buf outnh vdda 0 sg13g2_buf_1
 

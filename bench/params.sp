@@ -46,7 +46,7 @@ xwsmp vcm wx wxr vcm wtrk wrst whold wref vdda 0 elvs_sample
 xwsw  wx wl wvrl wvrh wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wtr0 wtr1 wtr2 wrst vcm
 + wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wt0 wt1 wt2 vdda 0 elvs_dac_switch
 xwar  wx wl wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wvrl wt0 wt1 wt2 0 elvs_dac_array
-xwsa  wx wxr wclk wsap wsan vdda 0 elvs_sacmp
+xwsa  wx wxr wclk wsap wsan vdda 0 0 0 0 0 0 elvs_sacmp
 
 * x, xr and l float once the reset is released. These resistors set
 * their operating point at vcm and are open in AC (1e18 Ohm). They are

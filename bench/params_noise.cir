@@ -15,7 +15,7 @@ vddn  vddn 0 {vdd}
 vnzp  nzp 0 dc {vcm} ac 1
 vnzn  nzn 0 {vcm}
 vnzc  nzclk 0 {vdd}
-xnz   nzp nzn nzclk nzoutp nzoutn vddn 0 elvs_sacmp
+xnz   nzp nzn nzclk nzoutp nzoutn vddn 0 0 0 0 0 0 elvs_sacmp
 vnzr  xnz.rst 0 0
 vnzi  nzint 0 {vint}
 lnzdp xnz.dp nzint 1

@@ -19,7 +19,7 @@ vsclk sclk 0 pulse(0 {vdd} {tck/2} 1n 1n {tck/2-1n} {tck})
 * the flips came in the same cycles as from ideal sources.
 vsinp sinp 0 dc @START@
 vsinn sinn 0 {vcm}
-xsa   sinp sinn sclk soutp soutn vdda 0 elvs_sacmp
+xsa   sinp sinn sclk soutp soutn vdda 0 0 0 0 0 0 elvs_sacmp
 * Each output carries 3 fF, the input of the kit buffer that reads it in
 * the column. The buffer itself stopped the time step here.
 csoutp soutp 0 3f

@@ -45,7 +45,7 @@ rinn  inn_src inn 2k
 cinp  inp 0 4p
 cinn  inn 0 4p
 
-xdut  inp inn clk outp outn vdda 0 elvs_sacmp
+xdut  inp inn clk outp outn vdda 0 0 0 0 0 0 elvs_sacmp
 
 * next stage
 xbp   outp_buf outp vddd 0 sg13g2_buf_1
@@ -62,7 +62,7 @@ xbn   outn_buf outn vddd 0 sg13g2_buf_1
 vnzp  nzp 0 dc {vcm} ac 1
 vnzn  nzn 0 {vcm}
 vnzc  nzclk 0 {vdd}
-xnz   nzp nzn nzclk nzoutp nzoutn vddn 0 elvs_sacmp
+xnz   nzp nzn nzclk nzoutp nzoutn vddn 0 0 0 0 0 0 elvs_sacmp
 vnzr  xnz.rst 0 0
 vnzi  nzint 0 {vint}
 lnzdp xnz.dp nzint 1

@@ -36,7 +36,7 @@ rinn  inn_src inn 2k
 cinp  inp 0 4p
 cinn  inn 0 4p
 
-xdut  inp inn clk outp outn vdda 0 elvs_sacmp
+xdut  inp inn clk outp outn vdda 0 0 0 0 0 0 elvs_sacmp
 
 * next stage
 xbp   outp_buf outp vddd 0 sg13g2_buf_1

@@ -84,5 +84,5 @@ xdacsw  x l vrl vrh b0 b1 b2 b3 b4 b5 b6 b7 b8 tr0 tr1 tr2 xrst tap5
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 t0 t1 t2 vdda vss elvs_dac_switch
 xdacar  x l p0 p1 p2 p3 p4 p5 p6 p7 p8 vrl t0 t1 t2 vss elvs_dac_array
 
-xsacmp  x xr saclk outp outn vdda vss elvs_sacmp
+xsacmp  x xr saclk outp outn vdda vss vin az selramp ssen ss_out elvs_sacmp
 .ends elvs_column

@@ -12,6 +12,11 @@ C {opin.sym} 0 -980 0 0 {name=p4 lab=outp}
 C {opin.sym} 0 -960 0 0 {name=p5 lab=outn}
 C {iopin.sym} 0 -940 0 0 {name=p6 lab=vdda}
 C {iopin.sym} 0 -920 0 0 {name=p7 lab=vss}
+C {iopin.sym} 0 -900 0 0 {name=p8 lab=vin}
+C {iopin.sym} 0 -880 0 0 {name=p9 lab=az}
+C {iopin.sym} 0 -860 0 0 {name=p10 lab=selramp}
+C {iopin.sym} 0 -840 0 0 {name=p11 lab=ssen}
+C {iopin.sym} 0 -820 0 0 {name=p12 lab=ss_out}
 T {tail} 300 -1090 0 0 0.3 0.3 {}
 T {0.5 x 2 um, on while rst is low, a source of 1 to 4 uA over the corners.} 300 -1060 0 0 0.18 0.18 {}
 T {Nothing pulls the tail down in reset. It floats near 0.5 V, where} 300 -1046 0 0 0.18 0.18 {}
@@ -295,31 +300,6 @@ C {lab_pin.sym} 2820 1430 0 0 {name=l225 lab=rst}
 C {lab_pin.sym} 2820 1370 0 0 {name=l226 lab=vdda}
 C {lab_pin.sym} 2780 1400 0 0 {name=l227 lab=holdb}
 C {lab_pin.sym} 2820 1400 0 0 {name=l228 lab=vdda}
-T {wire loads} 300 1610 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 820 1700 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 820 1670 0 0 {name=l229 lab=dp}
-C {lab_pin.sym} 820 1730 0 0 {name=l230 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1700 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 1670 0 0 {name=l231 lab=dn}
-C {lab_pin.sym} 1000 1730 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1180 1700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1180 1670 0 0 {name=l233 lab=sp}
-C {lab_pin.sym} 1180 1730 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1700 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1360 1670 0 0 {name=l235 lab=sn}
-C {lab_pin.sym} 1360 1730 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 1700 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1540 1670 0 0 {name=l237 lab=tail}
-C {lab_pin.sym} 1540 1730 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1720 1700 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1720 1670 0 0 {name=l239 lab=outp}
-C {lab_pin.sym} 1720 1730 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 1700 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 1670 0 0 {name=l241 lab=outn}
-C {lab_pin.sym} 1900 1730 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1700 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2080 1670 0 0 {name=l243 lab=rst}
-C {lab_pin.sym} 2080 1730 0 0 {name=l244 lab=vss}
 T {integration capacitors} 300 1910 0 0 0.3 0.3 {}
 T {135 fF on dp and dn sets the integration time and so the noise} 300 1940 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 820 2000 0 0 {name=C20 model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
