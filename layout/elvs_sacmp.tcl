@@ -11,7 +11,7 @@ set edge_margin   0.8
 set device_gap    0.6
 set row_clear     0.6
 set channel_gap   0.6
-set track_pitch   0.6
+set track_pitch   0.8
 set track_w       0.3
 set stub_w        0.2
 set riser_w       0.3
@@ -29,10 +29,11 @@ set input_w       2.0
 set input_x       {inp 35.0 inn 65.0}
 
 set cap_side      9.5
+set cap_plate     10.7
 set cap_offset    7.0
-set cap_clear     1.6
-set cap_tab       2.0
-set cap_tab_shift 3.5
+set cap_clear     0.8
+set cap_tab       1.0
+set cap_strap     2.0
 
 # ------------------------------------------------------------------------
 # helpers
@@ -169,14 +170,22 @@ set rows {
         equalise    1   0.13 rst sp  sn
     }
     logic_n nmos top {
-        inv_n       0.3 0.13 sp    vss     spb
-        set_n1      0.3 0.13 spb   vss     setp
-        set_n2      0.3 0.13 sn    setp    vss
-        latch_n1    0.3 0.13 setn  vss     outp
         latch_n2    0.3 0.13 outn  outp    vss
+        latch_n1    0.3 0.13 setn  vss     outp
         done_n2     0.3 0.13 outp  vss     done_m1
         done_n1     0.3 0.13 setp  done_m1 doneb
-    } {
+        set_n1      0.3 0.13 spb   vss     setp
+        inv_n       0.3 0.13 sp    vss     spb
+        set_n2      0.3 0.13 sn    setp    vss
+    } {}
+    logic_p pmos top {
+        latch_p2    0.6 0.13 outn  outp_m  outp
+        latch_p1    0.6 0.13 setn  vdda    outp_m
+        set_p1      0.6 0.13 spb   vdda    setp_m
+        inv_p       0.6 0.13 sp    vdda    spb
+        set_p2      0.6 0.13 sn    setp_m  setp
+    } {}
+    control_n nmos top {} {
         hold_n2     0.3 0.13 holdb vss     hold_m
         hold_n1     0.3 0.13 doneb hold_m  hold
         gate_n1     0.3 0.13 clk   holdb   holdb_m
@@ -184,13 +193,7 @@ set rows {
         reset_n2    0.6 0.13 holdb vss     rst_m
         reset_n1    0.6 0.13 clk   rst_m   rst
     }
-    logic_p pmos top {
-        inv_p       0.6 0.13 sp    vdda    spb
-        set_p1      0.6 0.13 spb   vdda    setp_m
-        set_p2      0.6 0.13 sn    setp_m  setp
-        latch_p1    0.6 0.13 setn  vdda    outp_m
-        latch_p2    0.6 0.13 outn  outp_m  outp
-    } {
+    control_p pmos top {} {
         done_p1     0.6 0.13 setp  vdda    done_p
         done_p2     0.6 0.13 outp  done_p  vdda
         done_p3     0.6 0.13 setn  done_p  doneb
@@ -273,16 +276,25 @@ proc channel_add {name pins} {
     dict set channels $name $pins
 }
 
+# A terminal on its row's own supply goes straight to the ring on Metal1.
 set order {}
+set ties {}
 foreach {row kind side left middle} $rows {
     set gate_pins {}
     set sd_pins {}
+    set supply [expr {$kind eq "nmos" ? "vss" : "vdda"}]
     set i 0
     foreach record [dict get $placed $row] {
         lassign $record name x g a b
-        lappend gate_pins [list $x $g stub $i gate]
-        lappend sd_pins [list [expr {$x + $dev($name,left)}] $a stub $i left]
-        lappend sd_pins [list [expr {$x + $dev($name,right)}] $b stub $i right]
+        foreach {net pin list} [list $g [list $x $g stub $i gate] gate_pins \
+                                     $a [list [expr {$x + $dev($name,left)}] $a stub $i left] sd_pins \
+                                     $b [list [expr {$x + $dev($name,right)}] $b stub $i right] sd_pins] {
+            if {$net eq $supply} {
+                lappend ties [list $row {*}$pin]
+            } else {
+                lappend $list $pin
+            }
+        }
         incr i
     }
     if {$side eq "bottom"} {
@@ -296,12 +308,13 @@ foreach {row kind side left middle} $rows {
     }
 }
 
-# the integration capacitors' top plates and their vss tabs
+# The integration capacitors lie over the cross-coupled rows. Their top
+# plates come down beside the pair's drain tracks, and their bottom plates
+# reach out to the vss track of the NMOS latch.
 set cap_x [expr {$axis - $cap_offset}]
-set tab_x [expr {$cap_x - $cap_tab_shift}]
-channel_add caps [list [list $cap_x dp cap] [list [mirror $cap_x] dn cap] \
-    [list $tab_x vss tab] [list [mirror $tab_x] vss tab]]
-lappend order caps
+set tab_x [expr {$cap_x - $cap_plate / 2.0 - 0.8}]
+dict lappend channels pair,sd [list $cap_x dp cap] [list [mirror $cap_x] dn cap]
+dict lappend channels cross_n,sd [list $tab_x vss tab] [list [mirror $tab_x] vss tab]
 
 # the vin shields tie to vss in the lowest channel
 set shield_offset [expr {$vin_w / 2.0 + $shield_gap + $shield_w / 2.0}]
@@ -326,7 +339,8 @@ foreach name [dict keys $channels] {
 # risers
 # ------------------------------------------------------------------------
 # A net in more than one channel climbs on a Metal4 riser. Mirrored nets
-# get mirrored risers, and tail and rst stay as near the axis as they can.
+# get mirrored risers, and tail and rst take the axis or the nearest free
+# place, ahead of every other net.
 set channel_index {}
 set i 0
 foreach name $order {
@@ -348,8 +362,8 @@ foreach {net x} $input_x {
     set k [dict get $channel_index $first]
     lappend blocked [list [expr {$x - 0.9}] [expr {$x + 0.9}] $k $k]
 }
-set k [dict get $channel_index caps]
-foreach x [list $cap_x [mirror $cap_x] $tab_x [mirror $tab_x]] {
+foreach {name x} [list pair,sd $cap_x pair,sd [mirror $cap_x] cross_n,sd $tab_x cross_n,sd [mirror $tab_x]] {
+    set k [dict get $channel_index $name]
     lappend blocked [list [expr {$x - 0.9}] [expr {$x + 0.9}] $k $k]
 }
 
@@ -365,7 +379,10 @@ proc riser_free {x k0 k1} {
 
 set risers {}
 set done {}
-foreach net [lsort [dict keys $uses]] {
+set first_nets {rst tail dp dn sp sn}
+set nets [concat $first_nets [lsort [lmap net [dict keys $uses] {expr {$net in $first_nets ? [continue] : $net}}]]]
+foreach net $nets {
+    if {![dict exists $uses $net]} { continue }
     set names [lsort -unique [dict get $uses $net]]
     if {[llength $names] < 2 || $net in $done} { continue }
     set indices [lmap name $names {dict get $channel_index $name}]
@@ -381,8 +398,10 @@ foreach net [lsort [dict keys $uses]] {
     if {$partner ne $net} {
         if {[tcl::mathop::+ {*}$xs] / [llength $xs] > $axis} { continue }
         set start [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    } else {
+    } elseif {$net in {rst tail}} {
         set start $axis
+    } else {
+        set start [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     }
     for {set step 0} {$step < 200} {incr step} {
         set x [grid [expr {$start + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $riser_pitch}]]
@@ -432,13 +451,29 @@ dict for {name pins} $channels {
         lassign [dict get $spans $partner] p0 p1
         dict set spans $net [list [expr {min($x0, [mirror $p1])}] [expr {max($x1, [mirror $p0])}]]
     }
+    # The StrongARM's own nets take whole tracks of their own, in mirrored
+    # order (dp sp tail rst sn dn), so that each of a pair has the same
+    # neighbours. The rest share tracks beyond them.
     set used {}
     set assigned {}
-    foreach net [lsort [dict keys $spans]] {
+    set inner {}
+    foreach net {dp sp tail rst sn dn} {
+        if {[dict exists $spans $net]} { lappend inner $net }
+    }
+    set outer [lsort [lmap net [dict keys $spans] {expr {$net in $inner ? [continue] : $net}}]]
+    set t 0
+    foreach net $inner {
+        lassign [dict get $spans $net] x0 x1
+        lappend used [list $t [expr {$x0 - 0.25}] [expr {$x1 + 0.25}]]
+        dict set assigned $net [list $t [expr {$x0 - 0.25}] [expr {$x1 + 0.25}]]
+        incr t
+    }
+    set floor $t
+    foreach net $outer {
         lassign [dict get $spans $net] x0 x1
         set x0 [expr {$x0 - 0.25}]
         set x1 [expr {$x1 + 0.25}]
-        set t 0
+        set t $floor
         while 1 {
             set clash 0
             foreach item [lsearch -all -inline -index 0 $used $t] {
@@ -489,13 +524,14 @@ foreach name $order {
         set y [expr {$y + $n * $track_pitch + $channel_gap}]
     }
 }
-set cap_y [expr {$y + $cap_clear + $cap_side / 2.0 + 0.85}]
-set height [grid [expr {ceil(($cap_y + $cap_side / 2.0 + 0.85 + $edge_margin) * 10.0) / 10.0}]]
+set height [grid [expr {ceil(($y - $channel_gap + $edge_margin) * 10.0) / 10.0}]]
 
 proc track_y {name net} {
     global tracks channel_y track_pitch
     expr {[dict get $channel_y $name] + [lindex [dict get $tracks $name $net] 0] * $track_pitch}
 }
+
+set cap_y [expr {max([track_y pair,sd dp], [track_y pair,sd dn]) + 0.5 + $cap_clear + $cap_plate / 2.0}]
 
 # ------------------------------------------------------------------------
 # devices and rails
@@ -536,6 +572,27 @@ foreach {row kind side left middle} $rows {
     if {$kind eq "pmos"} {
         rect nwell [expr {$x_first - 0.5}] [expr {$bottom - 0.5}] [expr {$x_last + 0.5}] [expr {$top + 0.5}]
     }
+}
+
+foreach tie $ties {
+    lassign $tie row x net kind index contact
+    set side [lindex $rows [expr {[lsearch -exact $rows $row] + 2}]]
+    set cell [lindex [dict get $placed $row] $index 0]
+    set origin [lindex [dict get $device_y $row] $index]
+    lassign $dev($cell,ring) rx0 ry0 rx1 ry1
+    if {$contact eq "gate"} {
+        set from [expr {$origin + $dev($cell,gate_y)}]
+        set to [expr {$origin + ($side eq "top" ? $ry1 : $ry0)}]
+    } else {
+        set from [expr {$origin + $dev($cell,sd_y)}]
+        set to [expr {$origin + ($side eq "top" ? $ry0 : $ry1)}]
+    }
+    rect m1 [expr {$x - 0.15}] [expr {min($from, $to)}] [expr {$x + 0.15}] [expr {max($from, $to)}]
+
+    # the generator's Metal2 over the contact grows to the kit's least area
+    set beyond [expr {$to > $from ? 0.4 : -0.4}]
+    rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($from, $to + $beyond)}] \
+        [expr {$x + $stub_w / 2.0}] [expr {max($from, $to + $beyond)}]
 }
 
 # ------------------------------------------------------------------------
@@ -586,13 +643,17 @@ dict for {name pins} $channels {
             }
             cap {
                 stack $x $y
-                rect m6 [expr {$x - $cap_tab / 2.0}] [expr {$y - $cap_tab / 2.0}] [expr {$x + $cap_tab / 2.0}] $cap_y
+                rect m6 [expr {$x - $cap_strap / 2.0}] [expr {$y - $cap_strap / 2.0}] [expr {$x + $cap_strap / 2.0}] $cap_y
             }
             tab {
                 via via3 $x $y
                 centred m4 $x $y 0.5 0.5
                 centred via4 $x $y 0.3 0.3
-                rect m5 [expr {$x - $cap_tab / 2.0}] [expr {$y - 0.5}] [expr {$x + $cap_tab / 2.0}] $cap_y
+                set plate_x [expr {$x < $axis ? $cap_x : [mirror $cap_x]}]
+                rect m5 [expr {min($x, $plate_x) - $cap_tab / 2.0}] [expr {$y - $cap_tab / 2.0}] \
+                    [expr {max($x, $plate_x) + $cap_tab / 2.0}] [expr {$y + $cap_tab / 2.0}]
+                rect m5 [expr {$plate_x - $cap_tab / 2.0}] [expr {min($y, $cap_y)}] \
+                    [expr {$plate_x + $cap_tab / 2.0}] [expr {max($y, $cap_y)}]
             }
         }
     }
