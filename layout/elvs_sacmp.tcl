@@ -453,7 +453,7 @@ dict for {name pins} $channels {
     }
     # The StrongARM's own nets take whole tracks of their own, in mirrored
     # order (dp sp tail rst sn dn), so that each of a pair has the same
-    # neighbours. The rest share tracks beyond them.
+    # neighbours. The rest share tracks beyond them, one empty track away.
     set used {}
     set assigned {}
     set inner {}
@@ -468,7 +468,7 @@ dict for {name pins} $channels {
         dict set assigned $net [list $t [expr {$x0 - 0.25}] [expr {$x1 + 0.25}]]
         incr t
     }
-    set floor $t
+    set floor [expr {$t > 0 ? $t + 1 : 0}]
     foreach net $outer {
         lassign [dict get $spans $net] x0 x1
         set x0 [expr {$x0 - 0.25}]
