@@ -19,10 +19,12 @@ vdda  vdda 0 {vdd}
 vddd  vddd 0 {vdd}
 
 * ------------------------------------------------------------------------
-* clock through a kit buffer, evaluation on its rising edge
+* clock, evaluation on its rising edge
 * ------------------------------------------------------------------------
-vclk  clk_src 0 pulse(0 {vdd} {tck/2} 1n 1n {tck/2-1n} {tck})
-xbclk clk clk_src vddd 0 sg13g2_buf_2
+* The source drives the clock pin directly. Behind the kit buffer this
+* ramp stopped with 'timestep too small' on the buffer's inner node on the
+* extracted cell, and the offset does not depend on the clock's driver.
+vclk  clk 0 pulse(0 {vdd} {tck/2} 200p 200p {tck/2-200p} {tck})
 
 * ------------------------------------------------------------------------
 * inputs: x and its replica xr, 4 pF each behind 2 kOhm
