@@ -133,9 +133,9 @@ proc mos_cell {kind w l side} {
 # ------------------------------------------------------------------------
 # rows
 # ------------------------------------------------------------------------
-# Each row lists kind and gate side, then its left half from the edge
-# inwards, then its middle from left to right. Every device is kind-less
-# here: tag width length gate left-contact right-contact. The right half is
+# Each row gives its kind and gate side, its left half from the edge
+# inwards and its middle from left to right. A device is given as tag,
+# width, length, gate, left contact and right contact. The right half is
 # the left half mirrored about the axis, with every net mirrored too.
 set net_mirror {dp dn sp sn spb snb setp setn setp_m setn_m outp outn outp_m outn_m
     done_m1 done_m2 inp inn}
