@@ -37,11 +37,9 @@ axis before any other net. Supply terminals are tied to their guard rings on Met
 vdda out of the pair's drain channel. The wiring fell to 11.4 fF on dp and dn and 21.3 fF on sp
 and sn, with both halves within 0.1 fF in total.
 
-The offsets below come from the fine ramp of the cell's own configuration at commit 4e10f7d
-(``signoff sim signoff/elvs_sacmp.toml drawn_offset --corner CORNER``, extracted cell, no
-mismatch), with a step of 40 uV a cycle. The slow_cold figure was taken from
-``signoff run signoff/elvs_sacmp.toml`` on commit 52eddcd, whose bench still clocked the cell
-through the kit buffer.
+The offsets below come from the fine ramp of the cell's own configuration, a step of 40 uV a
+cycle, in ``signoff run signoff/elvs_sacmp.toml`` on commit 911c0bf (extracted cell, no
+mismatch). That run passed DRC and LVS, and LVS refused the planted latch fault.
 
 .. list-table::
    :header-rows: 1
