@@ -18,11 +18,14 @@ The grid has 10 columns and 8 rows of sites. The active units fill rows 1 to 6 a
 8, and a ring of dummy units on vss fills the outer sites, so that every active unit has the
 same neighbours. The units on l form one block of 4 x 4 sites at the centre, and the MSB units
 fill the 32 sites around it. Each bit is placed in pairs that are point-symmetric about the
-centre of the active grid, so a linear gradient in either direction cancels in every bit. The
-bridge and the single p4 unit form one more such pair. A unit in the rows next to the ring
-(rows 1 and 6) couples about 0.18 fF more from its bottom plate to x than an inner one, so
-every MSB bit keeps about half of its units in those rows, and the coupling of each bit to x
-stays within 0.04 LSB of its share. The sites are assigned as below (row 6 at the top, d a
+centre of the active grid, so a linear gradient in either direction cancels in every bit but
+p4. Its single unit sits 25.5 um from the centre, on the site that mirrors the bridge's, so a
+gradient moves p4 alone, by its own unit's share. The top-plate straps cover every active
+unit's bottom plate alike, 2.4 um2 of its margin (two strap crossings of 2.0 x 0.6 um), so the
+strap coupling from x or l to a unit's bottom plate is the same for every unit. Where a vss
+guard cuts a strap short, a stub over the unit's upper or lower margin makes up the second
+crossing, and the riser of l runs in the channel between columns 4 and 5 rather than over the
+units of column 4. The sites are assigned as below (row 6 at the top, d a
 dummy, B the bridge, T the trim units).
 
 .. code-block:: text

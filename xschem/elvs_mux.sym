@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 800 {}
+B 4 -80 -20 80 1240 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=tap0 dir=in}
 T {tap0} -75 -5 0 0 0.15 0.15 {}
@@ -127,5 +127,71 @@ T {vdda} -75 755 0 0 0.15 0.15 {}
 L 4 -100 780 -80 780 {}
 B 5 -102.5 777.5 -97.5 782.5 {name=vss dir=inout}
 T {vss} -75 775 0 0 0.15 0.15 {}
+L 4 -100 800 -80 800 {}
+B 5 -102.5 797.5 -97.5 802.5 {name=b0 dir=inout}
+T {b0} -75 795 0 0 0.15 0.15 {}
+L 4 -100 820 -80 820 {}
+B 5 -102.5 817.5 -97.5 822.5 {name=b1 dir=inout}
+T {b1} -75 815 0 0 0.15 0.15 {}
+L 4 -100 840 -80 840 {}
+B 5 -102.5 837.5 -97.5 842.5 {name=b2 dir=inout}
+T {b2} -75 835 0 0 0.15 0.15 {}
+L 4 -100 860 -80 860 {}
+B 5 -102.5 857.5 -97.5 862.5 {name=b3 dir=inout}
+T {b3} -75 855 0 0 0.15 0.15 {}
+L 4 -100 880 -80 880 {}
+B 5 -102.5 877.5 -97.5 882.5 {name=b4 dir=inout}
+T {b4} -75 875 0 0 0.15 0.15 {}
+L 4 -100 900 -80 900 {}
+B 5 -102.5 897.5 -97.5 902.5 {name=b5 dir=inout}
+T {b5} -75 895 0 0 0.15 0.15 {}
+L 4 -100 920 -80 920 {}
+B 5 -102.5 917.5 -97.5 922.5 {name=b6 dir=inout}
+T {b6} -75 915 0 0 0.15 0.15 {}
+L 4 -100 940 -80 940 {}
+B 5 -102.5 937.5 -97.5 942.5 {name=b7 dir=inout}
+T {b7} -75 935 0 0 0.15 0.15 {}
+L 4 -100 960 -80 960 {}
+B 5 -102.5 957.5 -97.5 962.5 {name=b8 dir=inout}
+T {b8} -75 955 0 0 0.15 0.15 {}
+L 4 -100 980 -80 980 {}
+B 5 -102.5 977.5 -97.5 982.5 {name=trim0 dir=inout}
+T {trim0} -75 975 0 0 0.15 0.15 {}
+L 4 -100 1000 -80 1000 {}
+B 5 -102.5 997.5 -97.5 1002.5 {name=trim1 dir=inout}
+T {trim1} -75 995 0 0 0.15 0.15 {}
+L 4 -100 1020 -80 1020 {}
+B 5 -102.5 1017.5 -97.5 1022.5 {name=trim2 dir=inout}
+T {trim2} -75 1015 0 0 0.15 0.15 {}
+L 4 -100 1040 -80 1040 {}
+B 5 -102.5 1037.5 -97.5 1042.5 {name=trk dir=inout}
+T {trk} -75 1035 0 0 0.15 0.15 {}
+L 4 -100 1060 -80 1060 {}
+B 5 -102.5 1057.5 -97.5 1062.5 {name=hold dir=inout}
+T {hold} -75 1055 0 0 0.15 0.15 {}
+L 4 -100 1080 -80 1080 {}
+B 5 -102.5 1077.5 -97.5 1082.5 {name=xrst dir=inout}
+T {xrst} -75 1075 0 0 0.15 0.15 {}
+L 4 -100 1100 -80 1100 {}
+B 5 -102.5 1097.5 -97.5 1102.5 {name=saclk dir=inout}
+T {saclk} -75 1095 0 0 0.15 0.15 {}
+L 4 -100 1120 -80 1120 {}
+B 5 -102.5 1117.5 -97.5 1122.5 {name=outp dir=inout}
+T {outp} -75 1115 0 0 0.15 0.15 {}
+L 4 -100 1140 -80 1140 {}
+B 5 -102.5 1137.5 -97.5 1142.5 {name=outn dir=inout}
+T {outn} -75 1135 0 0 0.15 0.15 {}
+L 4 -100 1160 -80 1160 {}
+B 5 -102.5 1157.5 -97.5 1162.5 {name=az dir=inout}
+T {az} -75 1155 0 0 0.15 0.15 {}
+L 4 -100 1180 -80 1180 {}
+B 5 -102.5 1177.5 -97.5 1182.5 {name=selramp dir=inout}
+T {selramp} -75 1175 0 0 0.15 0.15 {}
+L 4 -100 1200 -80 1200 {}
+B 5 -102.5 1197.5 -97.5 1202.5 {name=ssen dir=inout}
+T {ssen} -75 1195 0 0 0.15 0.15 {}
+L 4 -100 1220 -80 1220 {}
+B 5 -102.5 1217.5 -97.5 1222.5 {name=ss_out dir=inout}
+T {ss_out} -75 1215 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.25 0.25 {}

@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 240 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in}
 T {inp} -75 -5 0 0 0.15 0.15 {}
@@ -28,5 +28,20 @@ T {vdda} -75 95 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=vss dir=inout}
 T {vss} -75 115 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vin dir=inout}
+T {vin} -75 135 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=az dir=inout}
+T {az} -75 155 0 0 0.15 0.15 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=selramp dir=inout}
+T {selramp} -75 175 0 0 0.15 0.15 {}
+L 4 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=ssen dir=inout}
+T {ssen} -75 195 0 0 0.15 0.15 {}
+L 4 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=ss_out dir=inout}
+T {ss_out} -75 215 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.25 0.25 {}
