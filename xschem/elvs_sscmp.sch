@@ -133,16 +133,3 @@ C {lab_pin.sym} 2420 -210 0 0 {name=l81 lab=ss_out}
 C {lab_pin.sym} 2380 -180 0 0 {name=l82 lab=en_b}
 C {lab_pin.sym} 2420 -150 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 2420 -180 0 0 {name=l84 lab=vss}
-T {wire loads} 2700 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 -500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 -530 0 0 {name=l85 lab=inv_in}
-C {lab_pin.sym} 2700 -470 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 -500 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2900 -530 0 0 {name=l87 lab=inv_out}
-C {lab_pin.sym} 2900 -470 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 -340 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2700 -370 0 0 {name=l89 lab=plate}
-C {lab_pin.sym} 2700 -310 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 -340 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2900 -370 0 0 {name=l91 lab=ss_out}
-C {lab_pin.sym} 2900 -310 0 0 {name=l92 lab=vss}
