@@ -19,13 +19,16 @@ set tap_width    0.16
 # Metal3 tracks of the channel between the rows. The NMOS terminals meet
 # the upper tracks and the PMOS terminals the lower ones, and every gate
 # meets its net on a middle track, so no source or drain column passes a
-# gate via of its own device.
+# gate via of its own device. az takes an upper track instead, because
+# its fall couples into inv_in and shifts the trip point; it stays clear
+# of the inv_in link and of the crossing columns.
 set upper_ss_out   9.6
 set upper_vin      9.6
 set upper_ramp     9.05
+set upper_az       9.05
 set upper_plate    8.5
-set middle_az      7.9
-set middle_inv_in  7.35
+set row_az        11.0
+set middle_inv_in  7.9
 set middle_sel_b   6.8
 set middle_sel     6.25
 set middle_en_b    5.7
@@ -53,7 +56,8 @@ set ramp_n_x        7.3
 set ramp_p_x        8.5
 set inverter_x     13.685
 set pair_pitch      1.6
-set nor_x          18.2
+set nor_x          18.4
+set complement_x   [expr {$nor_x + 3 * $pair_pitch}]
 
 # capacitors over the devices, with inv_in dropping between them
 set cap_y           6.45
@@ -154,9 +158,10 @@ proc gate_stack {x y} {
 # rows. The script reads back where the generator put the channel, the
 # contacts and the gate contact.
 array set device {}
-proc mos_cell {kind width length} {
+proc mos_cell {kind width length {gate_side facing}} {
     global device
     set name elvs_sscmp_${kind}[string map {. p} $width]x[string map {. p} $length]
+    if {$gate_side ne "facing"} { append name _$gate_side }
     if {[info exists device($name,kind)]} { return $name }
     if {$kind eq "n"} {
         set type sg13_lv_nmos
@@ -169,6 +174,7 @@ proc mos_cell {kind width length} {
         set contact pdiffc
         set top_contact 1
     }
+    if {$gate_side eq "outer"} { set top_contact [expr {1 - $top_contact}] }
     load $name
     box values 0 0 0 0
     set parameters [sg13g2::${type}_defaults]
@@ -192,6 +198,7 @@ proc mos_cell {kind width length} {
         select clear
     }
     set device($name,kind) $kind
+    set device($name,grow) [expr {$top_contact ? -0.15 : 0.15}]
     return $name
 }
 
@@ -218,7 +225,7 @@ proc place {name cell x} {
     # The Metal1 of a narrow contact is under the kit's 0.09 um2, so it
     # grows over the end of the diffusion, away from the gate contact.
     if {$contact_y1 - $contact_y0 < 0.5} {
-        set grow [expr {$device($cell,kind) eq "n" ? 0.15 : -0.15}]
+        set grow $device($cell,grow)
         foreach side {left right} {
             set contact_x $at($name,$side)
             set y0 [expr {$y + ($contact_y0 + $contact_y1) / 2.0}]
@@ -270,6 +277,7 @@ foreach {kind width length} {n 1 0.13  p 1 0.13  n 0.15 3  p 0.4 2  n 0.15 0.13
                              p 0.3 0.13  n 0.2 0.13  p 0.6 0.13} {
     mos_cell $kind $width $length
 }
+set n_switch [mos_cell n 0.15 0.13 outer]
 
 proc mim_cell {name side} {
     load $name
@@ -347,7 +355,7 @@ set p_inverter_x [expr {$inverter_x + $n_x1 - $p_x1}]
 place n_inv $n_inverter $inverter_x
 place p_inv $p_inverter $p_inverter_x
 place p_head $p_1 [expr {$inverter_x - 2.6}]
-place n_switch elvs_sscmp_n0p15x0p13 [expr {$inverter_x + 3.0}]
+place n_switch $n_switch [expr {$inverter_x + 3.0}]
 
 to_rail n_inv left
 set inv_out_x [drain_pair n_inv p_inv]
@@ -376,13 +384,16 @@ centred via4 $inv_in_x $middle_inv_in 0.3 0.3
 centred m4   $inv_in_x $middle_inv_in 0.4 0.4
 centred via5 $inv_in_x $middle_inv_in 0.62 0.62
 
-# auto-zero switch: inv_out on the upper track, az beside the spine
+# Auto-zero switch: inv_out on the upper track. Its gate contact faces the
+# vss rail, and az comes in above the row, because an az spine beside the
+# inv_in column put 0.2 fF from az onto inv_in.
 to_track $at(n_switch,left) $at(n_switch,y) $upper_ss_out
 track $upper_ss_out $inv_out_x $at(n_switch,left)
-set az_switch_x [expr {$at(n_switch,x) - $stack_offset}]
-spine $at(n_switch,x) $at(n_switch,pad) $middle_az
-link [expr {$az_switch_x - 0.1}] $at(n_switch,x) $middle_az
-gate_stack $az_switch_x $middle_az
+set az_switch_x [expr {$at(n_switch,right) + 0.53}]
+spine $at(n_switch,x) $at(n_switch,pad) $row_az
+link $at(n_switch,x) [expr {$az_switch_x + 0.1}] $row_az
+gate_stack $az_switch_x $row_az
+track $row_az $az_switch_x [expr {$complement_x - $stack_offset}]
 
 # ------------------------------------------------------------------------
 # second stage, NOR of inv_out, sel_b and en_b
@@ -417,7 +428,6 @@ via via2 $ss_out_x $upper_ss_out
 # ------------------------------------------------------------------------
 # local complements of az, sel_ramp and en
 # ------------------------------------------------------------------------
-set complement_x [expr {$nor_x + 3 * $pair_pitch}]
 foreach {index net} {0 az 1 sel 2 en} {
     set x [expr {$complement_x + $index * $pair_pitch}]
     place n_$net elvs_sscmp_n0p15x0p13 $x
@@ -426,7 +436,7 @@ foreach {index net} {0 az 1 sel 2 en} {
     to_rail p_$net left
     set complement($net) [drain_pair n_$net p_$net]
 }
-set az_stack  [gate_pair n_az  p_az  $middle_az]
+set az_stack  [gate_pair n_az  p_az  $upper_az]
 set sel_stack [gate_pair n_sel p_sel $middle_sel]
 set en_stack  [gate_pair n_en  p_en  $middle_en]
 via via2 $complement(sel) $middle_sel_b
@@ -471,14 +481,15 @@ proc channel_line {net y1} {
     return $x
 }
 
-foreach {net y stack} [list az $middle_az $az_stack  selramp $middle_sel $sel_stack \
+foreach {net y stack} [list az $upper_az $az_stack  selramp $middle_sel $sel_stack \
                             ssen $middle_en $en_stack  ss_out $upper_ss_out $at(n_nor0,right)] {
     set x [channel_line $net [expr {$y + 0.15}]]
     via via2 $x $y
     track $y $stack $x
 }
 track $middle_sel $at(p_vin,x) $sel_stack
-track $middle_az $az_switch_x $az_stack
+column $az_stack $upper_az $row_az
+via via2 $az_stack $row_az
 
 set vss_x  [channel_line vss  [expr {$y_vss + 0.4}]]
 set vdda_x [channel_line vdda [expr {$y_vdda + 0.4}]]
