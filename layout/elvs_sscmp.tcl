@@ -29,10 +29,10 @@ set upper_az       9.05
 set upper_plate    8.5
 set row_az        11.0
 set middle_inv_in  7.9
-set middle_sel_b   6.8
-set middle_sel     6.25
-set middle_en_b    5.7
-set middle_en      5.15
+set middle_sel_b   5.7
+set middle_sel     5.15
+set middle_en_b    6.8
+set middle_en      6.25
 set middle_inv_out 4.6
 set lower_local    4.0
 set lower_vin      4.0
