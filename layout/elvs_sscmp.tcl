@@ -19,20 +19,20 @@ set tap_width    0.16
 # Metal3 tracks of the channel between the rows. The NMOS terminals meet
 # the upper tracks and the PMOS terminals the lower ones, and every gate
 # meets its net on a middle track, so no source or drain column passes a
-# gate via of its own device. az takes an upper track instead, because
-# its fall couples into inv_in and shifts the trip point; it stays clear
-# of the inv_in link and of the crossing columns.
+# gate via of its own device. az runs above the NMOS row, and sel_b and
+# sel_ramp below the static en tracks, because their edges at the end of
+# auto-zero couple into inv_in and shift the trip point.
+set row_az        11.0
 set upper_ss_out   9.6
 set upper_vin      9.6
 set upper_ramp     9.05
 set upper_az       9.05
 set upper_plate    8.5
-set row_az        11.0
 set middle_inv_in  7.9
-set middle_sel_b   5.7
-set middle_sel     5.15
 set middle_en_b    6.8
 set middle_en      6.25
+set middle_sel_b   5.7
+set middle_sel     5.15
 set middle_inv_out 4.6
 set lower_local    4.0
 set lower_vin      4.0
@@ -398,13 +398,11 @@ track $row_az $az_switch_x [expr {$complement_x - $stack_offset}]
 # ------------------------------------------------------------------------
 # second stage, NOR of inv_out, sel_b and en_b
 # ------------------------------------------------------------------------
-set stage_x {}
 foreach {index n_width p_width} {0 0.2 0.3  1 0.15 0.6  2 0.15 0.6} {
     set x [expr {$nor_x + $index * $pair_pitch}]
     place n_nor$index elvs_sscmp_n[string map {. p} $n_width]x0p13 $x
     place p_nor$index elvs_sscmp_p[string map {. p} $p_width]x0p13 $x
     to_rail n_nor$index left
-    lappend stage_x $x
 }
 to_rail p_nor0 left
 set inv_out_stack [gate_pair n_nor0 p_nor0 $middle_inv_out]

@@ -19,7 +19,7 @@ Corner        Delay, sch  Delay, ext  Trip err., sch  Trip err., ext
 ============  ==========  ==========  ==============  ==============
 tt            17.1 ns     53.7 ns     2.7 mV          8.6 mV
 slow_cold     33.4 ns     81.7 ns     5.3 mV          13.1 mV
-fast_hot      20.2 ns     58.7 ns     3.4 mV          9.6 mV
+fast_hot      20.2 ns     58.7 ns     3.2 mV          9.4 mV
 ============  ==========  ==========  ==============  ==============
 
 The trip errors are those at 0.6 V (trip_err_mid_mv). Auto-zero settling
