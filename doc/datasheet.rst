@@ -451,12 +451,20 @@ result at tt in mismatch sample 1.
 6 Layout
 --------
 
-Three cells are drawn in Magic, each by its own script in layout/ from the kit's device
-generators, and ``make layout`` writes their GDS. Their extracted netlists replace the
-schematics in every bench of the column and of the array. elvs_sscmp, elvs_mux and elvs_sacmp
-are not drawn and are simulated as schematics with estimated wire loads. The drawn cells are
-not yet placed together, so the wires between them are neither drawn nor estimated, and the
-column joins their extracted netlists by node name. The drawn cells are listed below.
+The six leaf cells are drawn in Magic, each by its own script in layout/ from the kit's device
+generators, to one common width of 100 um. They stand from the pixel side down as
+elvs_sscmp, elvs_sacmp, elvs_sample, elvs_dac_array, elvs_dac_switch and elvs_mux, with their
+ports at fixed places on their upper and lower edges, so that they abut into elvs_core with
+no wire between them. x leaves elvs_sample down to the array on TopMetal2 and up to the
+StrongARM on TopMetal1, beside xr, and l crosses only the abutment between the array and its
+switches. The control lines and comparator outputs run in a channel of Metal2 lines along the
+right edge, with vss and vdda on its outer lines, and the tap bus crosses elvs_mux as 20
+horizontal Metal3 lines between vss shields. A net that passes a cell is a port of that
+cell's schematic and is extracted with it.
+
+The column instantiates elvs_core, so the netlist that every column bench simulates around the
+six extracted leaves is the one that the LVS of the assembled layout compares. The cells are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -465,40 +473,59 @@ column joins their extracted netlists by node name. The drawn cells are listed b
    * - Cell
      - Size (um)
      - Arrangement
+   * - elvs_sscmp
+     - 100.0 x 12.9
+     - auto-zero switch, Cos and divider beside the inverter's input, which is short and
+       guarded by vss
+   * - elvs_sacmp
+     - 100.0 x 91.2
+     - mirror-symmetric about x = 50 um, the input pair as dummy, A, B, B, A, dummy in one row,
+       latch pairs, resets and integration capacitors mirrored pairwise, inputs from x = 35 and
+       65 um on mirrored paths
+   * - elvs_sample
+     - 100.0 x 94.0
+     - Cs as 4 x 8 DAC units on the 10 um pitch, the two xr capacitors beside it, the switches
+       in a strip above a band that takes its controls from the channel
    * - elvs_dac_array
      - 100.0 x 80.0
      - 10 x 8 sites of 10 um. The 31 MSB units are placed in pairs point-symmetric about the
-       centre, the 16 units on l form one block at the centre, and a ring of dummy units on vss
-       surrounds the array (elvs_dac_array, sections 1 to 3)
+       centre, the 16 units on l form one block at the centre, a ring of dummy units on vss
+       surrounds the array, and every unit's margin is covered alike by the top-plate straps
+       (elvs_dac_array, sections 1 to 3)
    * - elvs_dac_switch
-     - 74.5 x 20.6
+     - 100.0 x 25.6
      - one slice a bit in a row, NMOS above and PMOS below a channel that holds the vcm, vrh
-       and vrl rails, with p0 .. p8 and t0 .. t2 on the top edge under the array
-   * - elvs_sample
-     - 80.0 x 90.0
-     - Cs as 4 x 8 DAC units on the 10 um pitch, the two xr capacitors beside it, and the
-       switches in a strip along the bottom edge
+       and vrl rails, and a band on top that brings t0 .. t2, x and l to the array's ports
+   * - elvs_mux
+     - 100.0 x 36.3
+     - the TGs along the tap bus, NMOS below and PMOS above it, vrl and vrh up on Metal4
+   * - elvs_core
+     - 100.0 x 340.0
+     - the six leaves abutted, placed by a script that adds only their port labels
+
+.. figure:: plots/elvs_core_layout.png
+   :width: 240
+
+   elvs_core as written by ``make layout``, rendered from its GDS with KLayout. Metal2 to
+   TopMetal2 and the MIM layer are shown.
 
 .. figure:: plots/elvs_dac_array_layout.png
    :width: 640
 
-   elvs_dac_array as drawn by ``make layout``, rendered from its GDS with KLayout. Metal3 to
-   TopMetal2 and the MIM layer are shown.
+   elvs_dac_array, rendered the same way. Metal3 to TopMetal2 and the MIM layer are shown.
 
-.. figure:: plots/elvs_dac_switch_layout.png
+.. figure:: plots/elvs_sacmp_layout.png
    :width: 640
 
-   elvs_dac_switch, rendered the same way. Active, poly and Metal1 to Metal4 are shown.
-
-.. figure:: plots/elvs_sample_layout.png
-   :width: 480
-
-   elvs_sample, rendered the same way. Active, poly, Metal1 to Metal3, Metal5, the MIM layer
-   and TopMetal1 are shown.
+   elvs_sacmp, rendered the same way. Active, poly, Metal1 to Metal4 and TopMetal1 are shown.
 
 The checks and figures of the drawn cells are listed below.
 
 .. include:: array_checks.rst
+
+The own configuration of every drawn cell is summed up below.
+
+.. include:: cell_checks.rst
 
 7 Logic
 -------

@@ -20,12 +20,10 @@ subtracts from every later code.
                              +-> elvs_sacmp (xr) ----------> elvs_ctrl <-- clk, rst_n, trim0 .. 2
     ramp, vin --> elvs_sscmp ----------------------------------^      --> code0 .. 10, valid
 
-The six leaf cells are xschem schematics in `xschem/`. elvs_dac_array, the MIM units of the
-split DAC, is also drawn common-centroid in Magic by `layout/elvs_dac_array.tcl`, and its
-switches elvs_dac_switch and the sampling cell elvs_sample are drawn by their own scripts in
-`layout/`. The extracted layouts of these three cells replace their schematics in every bench
-of the column. The column
-`spice/elvs_column.spice` joins the cells with the conversion control `rtl/elvs_ctrl.sv`, which
+The six leaf cells are xschem schematics in `xschem/`, each drawn in Magic by its own script
+in `layout/` to one common width, and abutted into elvs_core (section 4). The extracted
+layouts of the six cells replace their schematics in every bench of the column. The column
+`spice/elvs_column.spice` joins elvs_core with the conversion control `rtl/elvs_ctrl.sv`, which
 runs inside ngspice through d_cosim and Icarus (`spice/elvs_ctrl_cosim.spice`). Every control
 line enters an analog cell through a kit buffer on vdda, and every comparator output leaves
 through one on vddd.
@@ -149,26 +147,47 @@ BENCH=NAME CORNER=CORNER` or by the sweep targets of section 6.
 
 ## 4 Layout
 
-`make layout` draws three cells into `build/layout/`. Each passes the kit's DRC with no
-violation and matches its schematic in LVS (`signoff run signoff/elvs_dac_array.toml` in the CI run of section 3, SIGNOFF PASS), which
-also judges the trim row on the extracted array with the extracted switches and sampling cell
-as its load (0.0875 LSB, worst of 10 samples at tt). The sizes are those of the scripts, and
-the areas are the LVS figures CELL.area_um2 of the same run.
+Every leaf cell is drawn by its own Magic script in `layout/`, and `make layout` writes their
+GDS and that of the assembly elvs_core into `build/layout/`. The six leaves share one width of
+100 um and stand from the pixel side down as elvs_sscmp, elvs_sacmp, elvs_sample,
+elvs_dac_array, elvs_dac_switch and elvs_mux. `layout/frame.tcl` holds the width and the place
+and layer of every port on the upper and lower edges, so the cells abut with no wire between
+them. Control lines and outputs run in a channel of Metal2 lines along the right edge, with vss
+and vdda as its outer shields, and pass each cell as feed-throughs that are ports of its
+schematic and are extracted with it. x, xr and l cross only abutments. `layout/elvs_core.tcl`
+only places the six GDS and labels the ports of elvs_core.
 
-| Cell | Script | Size (um) | Area (um2) |
+The column instantiates elvs_core, whose netlist (`xschem/elvs_core.sch`) is both the one that
+every column bench simulates around the six extracted leaves and the one that the LVS of the
+assembled layout uses. Each of the seven drawn cells has its own configuration of kind analog
+in `signoff/`, with DRC, LVS and one row on that cell alone. The sizes below are those of the
+scripts, and the areas are the LVS figures CELL.area_um2 of the CI run of section 3.
+
+| Cell | Own row | Size (um) | Area (um2) |
 |---|---|---|---|
-| elvs_dac_array | `layout/elvs_dac_array.tcl` | 100.0 x 80.0 | 8000 |
-| elvs_dac_switch | `layout/elvs_dac_switch.tcl` | 74.5 x 20.6 | 1534.7 |
-| elvs_sample | `layout/elvs_sample.tcl` | 80.0 x 90.0 | 7200 |
+| elvs_sscmp | auto-zero settling | 100.0 x 12.9 | 1290 |
+| elvs_sacmp | offset of the drawn cell with no mismatch | 100.0 x 91.2 | 9120 |
+| elvs_sample | tracking error in 600 ns | 100.0 x 94.0 | 9400 |
+| elvs_dac_array | trim row of the specification | 100.0 x 80.0 | 8000 |
+| elvs_dac_switch | leakage into l over its swing | 100.0 x 25.6 | 2560 |
+| elvs_mux | TG on-resistance | 100.0 x 36.3 | 3630 |
+| elvs_core | code spread of one held input over three windows | 100.0 x 340.0 | 34000 |
 
-elvs_sscmp, elvs_mux and elvs_sacmp are not drawn. The plots below are made by
-`doc/plots/layout.py` with KLayout's Python module.
+The plots below are made by `doc/plots/layout.py` with KLayout's Python module.
+
+![elvs_core layout](doc/plots/elvs_core_layout.png)
 
 ![elvs_dac_array layout](doc/plots/elvs_dac_array_layout.png)
 
 ![elvs_dac_switch layout](doc/plots/elvs_dac_switch_layout.png)
 
 ![elvs_sample layout](doc/plots/elvs_sample_layout.png)
+
+![elvs_sacmp layout](doc/plots/elvs_sacmp_layout.png)
+
+![elvs_sscmp layout](doc/plots/elvs_sscmp_layout.png)
+
+![elvs_mux layout](doc/plots/elvs_mux_layout.png)
 
 ## 5 Tools
 
