@@ -63,9 +63,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc centred {layer xc yc w h} {
-    rect $layer [expr {$xc - $w / 2.0}] [expr {$yc - $h / 2.0}] \
-        [expr {$xc + $w / 2.0}] [expr {$yc + $h / 2.0}]
+proc centred {layer x_centre y_centre w h} {
+    rect $layer [expr {$x_centre - $w / 2.0}] [expr {$y_centre - $h / 2.0}] \
+        [expr {$x_centre + $w / 2.0}] [expr {$y_centre + $h / 2.0}]
 }
 
 # ports take the schematic's order

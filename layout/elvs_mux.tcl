@@ -7,13 +7,13 @@ source layout/frame.tcl
 # sizes (um)
 # ------------------------------------------------------------------------
 set finger_max   7.5
-set column_w     0.2
-set spine_w      0.26
-set link_w       0.3
-set line_w       0.3
+set column_width     0.2
+set spine_width      0.26
+set link_width       0.3
+set line_width       0.3
 set line_pitch   0.55
-set tap_w        0.16
-set channel_w    0.3
+set tap_width        0.16
+set channel_width    0.3
 
 # Space between neighbouring devices and columns, and from device Metal2
 # to a frame line. The select inputs keep 0.5 um from every frame position.
@@ -45,7 +45,7 @@ set y_pbot       [expr {$y_plink + 0.9}]
 set y_selb_link  [expr {$y_pbot + $finger_max + 0.8}]
 set height       [expr {ceil(($y_selb_link + 0.5) * 10.0) / 10.0}]
 set width        $frame_width
-set channel_x0   88.3
+set channel_left   88.3
 
 # window: NMOS to vrl, NMOS to vrh, PMOS to vrl, PMOS to vrh (w in um)
 # vrl takes tap k and vrh tap k + 4
@@ -85,9 +85,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc centred {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+proc centred {layer x_centre y_centre w h} {
+    rect $layer [expr {$x_centre - $w / 2.0}] [expr {$y_centre - $h / 2.0}] \
+        [expr {$x_centre + $w / 2.0}] [expr {$y_centre + $h / 2.0}]
 }
 
 # ports take the schematic's order
@@ -110,23 +110,23 @@ proc pin {name layer x y} {
 
 # A vertical wire of one column width on Metal2
 proc column {x y0 y1} {
-    global column_w
-    rect m2 [expr {$x - $column_w / 2.0}] [expr {min($y0, $y1)}] \
-        [expr {$x + $column_w / 2.0}] [expr {max($y0, $y1)}]
+    global column_width
+    rect m2 [expr {$x - $column_width / 2.0}] [expr {min($y0, $y1)}] \
+        [expr {$x + $column_width / 2.0}] [expr {max($y0, $y1)}]
 }
 
 # A vertical Metal1 wire from a gate contact
 proc spine {x y0 y1} {
-    global spine_w
-    rect m1 [expr {$x - $spine_w / 2.0}] [expr {min($y0, $y1)}] \
-        [expr {$x + $spine_w / 2.0}] [expr {max($y0, $y1)}]
+    global spine_width
+    rect m1 [expr {$x - $spine_width / 2.0}] [expr {min($y0, $y1)}] \
+        [expr {$x + $spine_width / 2.0}] [expr {max($y0, $y1)}]
 }
 
 # A horizontal Metal1 gate link
 proc link {x0 x1 y} {
-    global link_w
-    rect m1 [expr {min($x0, $x1) - 0.15}] [expr {$y - $link_w / 2.0}] \
-        [expr {max($x0, $x1) + 0.15}] [expr {$y + $link_w / 2.0}]
+    global link_width
+    rect m1 [expr {min($x0, $x1) - 0.15}] [expr {$y - $link_width / 2.0}] \
+        [expr {max($x0, $x1) + 0.15}] [expr {$y + $link_width / 2.0}]
 }
 
 # A one-cut via: both metals reach 0.05 um past the cut along the column
@@ -150,7 +150,7 @@ foreach {net layer x w} $frame_edge(mux_switch,ports) {
 # its clearance from every frame line. The select inputs also keep clear
 # of the Metal4 lines.
 proc clear_of_frame {x half clear {all_layers 0}} {
-    global frame_lines channel_x0
+    global frame_lines channel_left
     set moved 1
     while {$moved} {
         set moved 0
@@ -163,7 +163,7 @@ proc clear_of_frame {x half clear {all_layers 0}} {
             }
         }
     }
-    if {$x + $half + $clear > $channel_x0} {
+    if {$x + $half + $clear > $channel_left} {
         error "elvs_mux: the row runs into the channel at x = $x"
     }
     return $x
@@ -448,7 +448,7 @@ foreach name $bus_lines {
         vdda    { set x0 0.3; set x1 [expr {$width - 0.3}] }
         default { set x0 0.3; set x1 $window_end }
     }
-    rect m3 $x0 [expr {$y - $line_w / 2.0}] $x1 [expr {$y + $line_w / 2.0}]
+    rect m3 $x0 [expr {$y - $line_width / 2.0}] $x1 [expr {$y + $line_width / 2.0}]
 }
 
 # vrl and vrh leave upwards on Metal4 from both of their lines
@@ -474,7 +474,7 @@ foreach {net x w} $frame_channel {
 # tap5 is vcm and vref0: both lines start on it
 foreach net {vcm vref0} {
     set x $channel_at($net)
-    rect m2 [expr {$x - $channel_w / 2.0}] [expr {$line_y(tap5) - 0.15}] [expr {$x + $channel_w / 2.0}] $height
+    rect m2 [expr {$x - $channel_width / 2.0}] [expr {$line_y(tap5) - 0.15}] [expr {$x + $channel_width / 2.0}] $height
     via via2 $x $line_y(tap5)
 }
 
@@ -491,12 +491,12 @@ via via2 $channel_at(vdda) $line_y(vdda)
 # Metal1 on to the supply line of the channel
 foreach {y cont diff net} [list $y_ptap psc psd vss $y_ntap nsc nsd vdda] {
     set x0 0.6
-    set x1 [expr {$channel_x0 - 0.6}]
-    rect $cont $x0 [expr {$y - $tap_w / 2.0}] $x1 [expr {$y + $tap_w / 2.0}]
-    rect $diff [expr {$x0 - 0.07}] [expr {$y - $tap_w / 2.0 - 0.07}] \
-        [expr {$x1 + 0.07}] [expr {$y + $tap_w / 2.0 + 0.07}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y - $tap_w / 2.0 - 0.05}] \
-        [expr {$channel_at($net) + 0.15}] [expr {$y + $tap_w / 2.0 + 0.05}]
+    set x1 [expr {$channel_left - 0.6}]
+    rect $cont $x0 [expr {$y - $tap_width / 2.0}] $x1 [expr {$y + $tap_width / 2.0}]
+    rect $diff [expr {$x0 - 0.07}] [expr {$y - $tap_width / 2.0 - 0.07}] \
+        [expr {$x1 + 0.07}] [expr {$y + $tap_width / 2.0 + 0.07}]
+    rect m1 [expr {$x0 - 0.05}] [expr {$y - $tap_width / 2.0 - 0.05}] \
+        [expr {$channel_at($net) + 0.15}] [expr {$y + $tap_width / 2.0 + 0.05}]
     via via1 $channel_at($net) $y
 }
 rect nwell 0.2 [expr {$y_ntap - 0.6}] [expr {$width - 0.2}] [expr {$y_pbot + $finger_max + 0.8}]

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------
 # elvs_sacmp.tcl   StrongARM with NOR latch in Magic
 # ------------------------------------------------------------------------
-source [file join [file dirname [info script]] frame.tcl]
+source layout/frame.tcl
 
 # ------------------------------------------------------------------------
 # sizes (um)
@@ -12,20 +12,20 @@ set device_gap    0.6
 set row_clear     0.6
 set channel_gap   0.6
 set track_pitch   0.8
-set track_w       0.3
-set stub_w        0.2
-set riser_w       0.3
+set track_width       0.3
+set stub_width        0.2
+set riser_width       0.3
 set riser_pitch   0.8
-set rail_w        0.5
+set rail_width        0.5
 set ring_m1       0.16
-set power_w       0.6
+set power_width       0.6
 
 set vin_x         1.0
-set vin_w         0.3
-set shield_w      0.2
+set vin_width         0.3
+set shield_width      0.2
 set shield_gap    0.25
 
-set input_w       2.0
+set input_width       2.0
 set input_x       {inp 35.0 inn 65.0}
 
 set cap_side      9.5
@@ -45,9 +45,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc centred {layer xc yc w h} {
-    rect $layer [expr {$xc - $w / 2.0}] [expr {$yc - $h / 2.0}] \
-        [expr {$xc + $w / 2.0}] [expr {$yc + $h / 2.0}]
+proc centred {layer x_centre y_centre w h} {
+    rect $layer [expr {$x_centre - $w / 2.0}] [expr {$y_centre - $h / 2.0}] \
+        [expr {$x_centre + $w / 2.0}] [expr {$y_centre + $h / 2.0}]
 }
 
 # ports take the schematic's order
@@ -252,9 +252,9 @@ foreach {row kind side left middle} $rows {
     set x [expr {$axis - $span / 2.0 - $device_gap / 2.0}]
     foreach {tag w l g a b} [devices_reversed $left] {
         set name [mos_cell $kind $w $l $side]
-        set xc [expr {$x - $dev($name,width) / 2.0}]
-        lappend records [list $name $xc $g $a $b]
-        lappend records [list $name [mirror $xc] [mirror_net $g] [mirror_net $b] [mirror_net $a]]
+        set x_left [expr {$x - $dev($name,width) / 2.0}]
+        lappend records [list $name $x_left $g $a $b]
+        lappend records [list $name [mirror $x_left] [mirror_net $g] [mirror_net $b] [mirror_net $a]]
         set x [expr {$x - $dev($name,width) - $device_gap}]
     }
     dict set placed $row $records
@@ -317,7 +317,7 @@ dict lappend channels pair,sd [list $cap_x dp cap] [list [mirror $cap_x] dn cap]
 dict lappend channels cross_n,sd [list $tab_x vss tab] [list [mirror $tab_x] vss tab]
 
 # the vin shields tie to vss in the lowest channel
-set shield_offset [expr {$vin_w / 2.0 + $shield_gap + $shield_w / 2.0}]
+set shield_offset [expr {$vin_width / 2.0 + $shield_gap + $shield_width / 2.0}]
 set first [lindex $order 0]
 dict set channels $first [concat [dict get $channels $first] \
     [list [list [expr {$vin_x - $shield_offset}] vss shield] [list [expr {$vin_x + $shield_offset}] vss shield]]]
@@ -367,11 +367,11 @@ foreach {name x} [list pair,sd $cap_x pair,sd [mirror $cap_x] cross_n,sd $tab_x 
     lappend blocked [list [expr {$x - 0.9}] [expr {$x + 0.9}] $k $k]
 }
 
-proc riser_free {x k0 k1} {
+proc riser_free {x first last} {
     global blocked riser_pitch
     foreach item $blocked {
         lassign $item x0 x1 j0 j1
-        if {$k1 < $j0 || $k0 > $j1} { continue }
+        if {$last < $j0 || $first > $j1} { continue }
         if {$x > $x0 - $riser_pitch / 2.0 && $x < $x1 + $riser_pitch / 2.0} { return 0 }
     }
     return 1
@@ -386,29 +386,29 @@ foreach net $nets {
     set names [lsort -unique [dict get $uses $net]]
     if {[llength $names] < 2 || $net in $done} { continue }
     set indices [lmap name $names {dict get $channel_index $name}]
-    set k0 [tcl::mathfunc::min {*}$indices]
-    set k1 [tcl::mathfunc::max {*}$indices]
-    set xs {}
+    set first [tcl::mathfunc::min {*}$indices]
+    set last [tcl::mathfunc::max {*}$indices]
+    set x_list {}
     foreach name $names {
         foreach pin [dict get $channels $name] {
-            if {[lindex $pin 1] eq $net} { lappend xs [lindex $pin 0] }
+            if {[lindex $pin 1] eq $net} { lappend x_list [lindex $pin 0] }
         }
     }
     set partner [mirror_net $net]
     if {$partner ne $net} {
-        if {[tcl::mathop::+ {*}$xs] / [llength $xs] > $axis} { continue }
-        set start [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        if {[tcl::mathop::+ {*}$x_list] / [llength $x_list] > $axis} { continue }
+        set start [expr {[tcl::mathop::+ {*}$x_list] / [llength $x_list]}]
     } elseif {$net in {rst tail}} {
         set start $axis
     } else {
-        set start [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        set start [expr {[tcl::mathop::+ {*}$x_list] / [llength $x_list]}]
     }
     for {set step 0} {$step < 200} {incr step} {
         set x [grid [expr {$start + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $riser_pitch}]]
         if {$partner ne $net} {
             if {$x > $axis - $riser_pitch} { continue }
-            if {[riser_free $x $k0 $k1] && [riser_free [mirror $x] $k0 $k1]} { break }
-        } elseif {[riser_free $x $k0 $k1]} {
+            if {[riser_free $x $first $last] && [riser_free [mirror $x] $first $last]} { break }
+        } elseif {[riser_free $x $first $last]} {
             break
         }
     }
@@ -417,7 +417,7 @@ foreach net $nets {
         if {$n in $done} { continue }
         lappend done $n
         dict set risers $n $xn
-        lappend blocked [list [expr {$xn - $riser_w / 2.0}] [expr {$xn + $riser_w / 2.0}] $k0 $k1]
+        lappend blocked [list [expr {$xn - $riser_width / 2.0}] [expr {$xn + $riser_width / 2.0}] $first $last]
         foreach name [lsort -unique [dict get $uses $n]] {
             dict lappend channels $name [list $xn $n riser]
         }
@@ -501,7 +501,7 @@ proc track_count {name} {
 # ------------------------------------------------------------------------
 # placement in y
 # ------------------------------------------------------------------------
-set rail_out [expr {$rail_w - $ring_m1}]
+set rail_out [expr {$rail_width - $ring_m1}]
 set y $edge_margin
 set channel_y {}
 set row_origin {}
@@ -541,7 +541,7 @@ set cap_y [expr {max([track_y pair,sd dp], [track_y pair,sd dn]) + 0.5 + $cap_cl
 set device_y {}
 foreach {row kind side left middle} $rows {
     lassign [dict get $row_origin $row] bottom top
-    set ys {}
+    set y_list {}
     set well {}
     foreach record [dict get $placed $row] {
         lassign $record name x
@@ -550,9 +550,9 @@ foreach {row kind side left middle} $rows {
         set origin [grid $origin]
         box values 0 0 0 0
         getcell $name child 0 0 parent [grid $x]um ${origin}um
-        lappend ys $origin
+        lappend y_list $origin
     }
-    dict set device_y $row $ys
+    dict set device_y $row $y_list
     set records [dict get $placed $row]
     set x_first [tcl::mathfunc::min {*}[lmap r $records {expr {[lindex $r 1] - $dev([lindex $r 0],width) / 2.0}}]]
     set x_last [tcl::mathfunc::max {*}[lmap r $records {expr {[lindex $r 1] + $dev([lindex $r 0],width) / 2.0}}]]
@@ -565,7 +565,7 @@ foreach {row kind side left middle} $rows {
         set rail_y0 [expr {$top - $ring_m1}]
         set rail_y1 [expr {$top + $rail_out}]
     }
-    rect m1 $x_first $rail_y0 [expr {$supply_x + $power_w / 2.0}] $rail_y1
+    rect m1 $x_first $rail_y0 [expr {$supply_x + $power_width / 2.0}] $rail_y1
     via via1 $supply_x [expr {($rail_y0 + $rail_y1) / 2.0}]
 
     # one n-well over the whole PMOS row
@@ -591,16 +591,16 @@ foreach tie $ties {
 
     # the generator's Metal2 over the contact grows to the kit's least area
     set beyond [expr {$to > $from ? 0.4 : -0.4}]
-    rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($from, $to + $beyond)}] \
-        [expr {$x + $stub_w / 2.0}] [expr {max($from, $to + $beyond)}]
+    rect m2 [expr {$x - $stub_width / 2.0}] [expr {min($from, $to + $beyond)}] \
+        [expr {$x + $stub_width / 2.0}] [expr {max($from, $to + $beyond)}]
 }
 
 # ------------------------------------------------------------------------
 # stubs, tracks and vias
 # ------------------------------------------------------------------------
 proc stub {x y0 y1} {
-    global stub_w
-    rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $stub_w / 2.0}] [expr {max($y0, $y1)}]
+    global stub_width
+    rect m2 [expr {$x - $stub_width / 2.0}] [expr {min($y0, $y1)}] [expr {$x + $stub_width / 2.0}] [expr {max($y0, $y1)}]
 }
 
 set top_y {}
@@ -639,7 +639,7 @@ dict for {name pins} $channels {
             }
             input {
                 stack $x $y
-                rect m6 [expr {$x - $input_w / 2.0}] 0 [expr {$x + $input_w / 2.0}] [expr {$y + $input_w / 2.0}]
+                rect m6 [expr {$x - $input_width / 2.0}] 0 [expr {$x + $input_width / 2.0}] [expr {$y + $input_width / 2.0}]
             }
             cap {
                 stack $x $y
@@ -660,14 +660,14 @@ dict for {name pins} $channels {
     dict for {net item} [dict get $tracks $name] {
         lassign $item t x0 x1
         set y [track_y $name $net]
-        rect m3 $x0 [expr {$y - $track_w / 2.0}] $x1 [expr {$y + $track_w / 2.0}]
+        rect m3 $x0 [expr {$y - $track_width / 2.0}] $x1 [expr {$y + $track_width / 2.0}]
     }
 }
 
 dict for {net x} $risers {
-    set ys [lmap name [lsort -unique [dict get $uses $net]] {track_y $name $net}]
-    rect m4 [expr {$x - $riser_w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$x + $riser_w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set y_list [lmap name [lsort -unique [dict get $uses $net]] {track_y $name $net}]
+    rect m4 [expr {$x - $riser_width / 2.0}] [expr {[tcl::mathfunc::min {*}$y_list] - 0.15}] \
+        [expr {$x + $riser_width / 2.0}] [expr {[tcl::mathfunc::max {*}$y_list] + 0.15}]
 }
 
 # ------------------------------------------------------------------------
@@ -695,10 +695,10 @@ foreach {net x w} $frame_channel {
 }
 
 # vin between two vss shields
-rect m4 [expr {$vin_x - $vin_w / 2.0}] 0 [expr {$vin_x + $vin_w / 2.0}] $height
+rect m4 [expr {$vin_x - $vin_width / 2.0}] 0 [expr {$vin_x + $vin_width / 2.0}] $height
 pin vin m4 $vin_x [expr {$height / 2.0}]
 foreach x [list [expr {$vin_x - $shield_offset}] [expr {$vin_x + $shield_offset}]] {
-    rect m4 [expr {$x - $shield_w / 2.0}] 0.4 [expr {$x + $shield_w / 2.0}] [expr {$height - 0.4}]
+    rect m4 [expr {$x - $shield_width / 2.0}] 0.4 [expr {$x + $shield_width / 2.0}] [expr {$height - 0.4}]
 }
 
 foreach {net x} $input_x {

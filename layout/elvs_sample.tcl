@@ -204,11 +204,11 @@ foreach x [list $track_p_x $track_n_x $hold_x] {
     strip_via $x $upper_y
 }
 rect m3 [expr {$track_p_x - 0.1}] [expr {$upper_y - 0.2}] [expr {$hold_x + 0.1}] [expr {$upper_y + 0.2}]
-set s_x 10.0
-centred m4   $s_x $upper_y 0.4 0.4
-centred via3 $s_x $upper_y 0.3 0.3
-centred via4 $s_x $upper_y 0.3 0.3
-rect m5 [expr {$s_x - 0.5}] [expr {$upper_y - 0.15}] [expr {$s_x + 0.5}] $join_y1
+set s_node_x 10.0
+centred m4   $s_node_x $upper_y 0.4 0.4
+centred via3 $s_node_x $upper_y 0.3 0.3
+centred via4 $s_node_x $upper_y 0.3 0.3
+rect m5 [expr {$s_node_x - 0.5}] [expr {$upper_y - 0.15}] [expr {$s_node_x + 0.5}] $join_y1
 
 # vin
 foreach x [list $track_p_x $track_n_x] {

@@ -1,8 +1,7 @@
 # ------------------------------------------------------------------------
 # elvs_sscmp.tcl   auto-zeroed inverter comparator in Magic
 # ------------------------------------------------------------------------
-
-source [file join [file dirname [info script]] frame.tcl]
+source layout/frame.tcl
 
 # ------------------------------------------------------------------------
 # sizes (um)
@@ -77,9 +76,9 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc centred {layer xc yc w h} {
-    rect $layer [expr {$xc - $w / 2.0}] [expr {$yc - $h / 2.0}] \
-        [expr {$xc + $w / 2.0}] [expr {$yc + $h / 2.0}]
+proc centred {layer x_centre y_centre w h} {
+    rect $layer [expr {$x_centre - $w / 2.0}] [expr {$y_centre - $h / 2.0}] \
+        [expr {$x_centre + $w / 2.0}] [expr {$y_centre + $h / 2.0}]
 }
 
 # ports take the schematic's order
@@ -207,7 +206,7 @@ proc mos_cell {kind width length {gate_side facing}} {
 array set at {}
 proc place {name cell x} {
     global device at y_nbottom y_ptop
-    lassign $device($cell,channel) channel_x0 channel_y0 channel_x1 channel_y1
+    lassign $device($cell,channel) channel_left channel_y0 channel_x1 channel_y1
     if {$device($cell,kind) eq "n"} {
         set y [grid [expr {$y_nbottom - $channel_y0}]]
     } else {
@@ -298,12 +297,12 @@ load elvs_sscmp
 # ------------------------------------------------------------------------
 # Each switch keeps its own column, so the NMOS meet vin, ramp and plate
 # on the upper tracks and the PMOS on the lower ones.
-set n_1    elvs_sscmp_n1x0p13
-set p_1    elvs_sscmp_p1x0p13
-place n_vin  $n_1 $vin_n_x
-place p_vin  $p_1 $vin_p_x
-place n_ramp $n_1 $ramp_n_x
-place p_ramp $p_1 $ramp_p_x
+set nmos_unit    elvs_sscmp_n1x0p13
+set pmos_unit    elvs_sscmp_p1x0p13
+place n_vin  $nmos_unit $vin_n_x
+place p_vin  $pmos_unit $vin_p_x
+place n_ramp $nmos_unit $ramp_n_x
+place p_ramp $pmos_unit $ramp_p_x
 
 foreach {name upper lower} {n_vin upper_vin upper_plate  p_vin lower_vin lower_plate
                             n_ramp upper_ramp upper_plate  p_ramp lower_ramp lower_plate} {
@@ -354,7 +353,7 @@ lassign $device($p_inverter,contact) p_x0 p_y0 p_x1 p_y1
 set p_inverter_x [expr {$inverter_x + $n_x1 - $p_x1}]
 place n_inv $n_inverter $inverter_x
 place p_inv $p_inverter $p_inverter_x
-place p_head $p_1 [expr {$inverter_x - 2.6}]
+place p_head $pmos_unit [expr {$inverter_x - 2.6}]
 place n_switch $n_switch [expr {$inverter_x + 3.0}]
 
 to_rail n_inv left
@@ -497,13 +496,13 @@ via via2 $vdda_x $y_vdda 2
 # ------------------------------------------------------------------------
 # rails, taps and well
 # ------------------------------------------------------------------------
-set logic_x0 3.7
+set logic_left 3.7
 foreach {net y} [list vdda $y_vdda vss $y_vss] {
-    rect m3 $logic_x0 [expr {$y - $rail_width / 2.0}] [expr {$frame_width - 0.3}] \
+    rect m3 $logic_left [expr {$y - $rail_width / 2.0}] [expr {$frame_width - 0.3}] \
         [expr {$y + $rail_width / 2.0}]
 }
 foreach {y contact diffusion} [list $y_vdda nsc nsd $y_vss psc psd] {
-    set x0 [expr {$logic_x0 + 0.35}]
+    set x0 [expr {$logic_left + 0.35}]
     set x1 [expr {$logic_x1 - 0.35}]
     rect $contact $x0 [expr {$y - $tap_width / 2.0}] $x1 [expr {$y + $tap_width / 2.0}]
     rect $diffusion [expr {$x0 - 0.07}] [expr {$y - $tap_width / 2.0 - 0.07}] \
@@ -511,7 +510,7 @@ foreach {y contact diffusion} [list $y_vdda nsc nsd $y_vss psc psd] {
     rect m1 [expr {$x0 - 0.05}] [expr {$y - $tap_width / 2.0 - 0.05}] \
         [expr {$x1 + 0.05}] [expr {$y + $tap_width / 2.0 + 0.05}]
 }
-rect nwell $logic_x0 0.15 $logic_x1 [expr {$y_ptop + 0.31}]
+rect nwell $logic_left 0.15 $logic_x1 [expr {$y_ptop + 0.31}]
 
 # ------------------------------------------------------------------------
 # edge ports and labels
