@@ -252,10 +252,9 @@ line through the first and the last static code.
 
 The table is written by doc/rows.tcl from the reports of the sign-off runs. Its source column
 says whether a figure comes from the real-number model, from schematics or from the extracted
-layout. In the column benches elvs_dac_array, elvs_dac_switch and elvs_sample are their
-extracted layouts, and the other cells are schematics with estimated wire loads. The wires
-between the drawn cells are neither drawn nor estimated yet, because the column joins the three
-extracted cells by node name, so every extracted figure lacks the capacitance of those links.
+layout. In every column bench the six leaf cells are their extracted layouts, joined by the
+netlist of elvs_core, whose LVS on the abutted layout holds the links between them. The
+feed-throughs are extracted with the cells that they cross.
 ngspice devices are silent in transient, so the noise rows are estimates and not simulated
 noise. Stretch rows are printed and gate nothing.
 
