@@ -448,7 +448,9 @@ proc params::measure {root folder kelvin} {
 # Crossing between a level that decided one way and one that decided the
 # other, from sp - sn read at the same time after each clock edge. Near
 # balance the latch grows both differences by the same factor, so they
-# are in proportion to each level's distance from the crossing.
+# are in proportion to each level's distance from the crossing. A level so
+# close to balance that its read still has the other level's sign, and the
+# latch turns only later, is taken as the crossing itself.
 proc params::crossing {level_a read_a level_b read_b} {
     foreach value [list $level_a $read_a $level_b $read_b] {
         if {![string is double -strict $value]} {
@@ -456,7 +458,10 @@ proc params::crossing {level_a read_a level_b read_b} {
         }
     }
     if {$read_a * $read_b >= 0} {
-        error "StrongARM crossing: sp - sn has the same sign on both sides ($read_a, $read_b)"
+        if {$read_a == 0 && $read_b == 0} {
+            error "StrongARM crossing: sp - sn reads zero on both sides"
+        }
+        return [expr {abs($read_a) <= abs($read_b) ? $level_a : $level_b}]
     }
     return [expr {$level_a + ($level_b - $level_a) * $read_a / ($read_a - $read_b)}]
 }

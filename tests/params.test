@@ -119,9 +119,13 @@ test sa-crossing-negative {a crossing below zero keeps its sign} -body {
     near [params::crossing -1.25e-3 -0.03 -1e-3 0.01] -1.0625e-3
 } -result 1
 
-test sa-crossing-sign {reads of one sign fail} -body {
-    params::crossing 0 0.01 0.25e-3 0.03
-} -returnCodes error -match glob -result {*same sign*}
+test sa-crossing-sign {with reads of one sign the level nearer balance is the crossing} -body {
+    list [params::crossing 0 0.01 0.25e-3 0.03] [params::crossing 0 0.0500109 0.25e-3 0.00431078]
+} -result {0 0.00025}
+
+test sa-crossing-zero {reads of zero on both sides fail} -body {
+    params::crossing 0 0 0.25e-3 0
+} -returnCodes error -match glob -result {*zero on both sides*}
 
 test sa-beyond-high {an offset above the span reads the span's end, flagged} -body {
     set values [figures]
