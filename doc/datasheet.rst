@@ -24,8 +24,8 @@ The window reaches 75 mV past each side of its bin, so a coarse decision that is
 the offset that is subtracted from every later code. The bridge capacitor of the DAC is
 trimmed through three pins by a procedure on the production tester.
 
-The macro contains the cells below. The leaf cells are xschem schematics, elvs_dac_array,
-elvs_dac_switch and elvs_sample are also drawn and extracted, and the conversion control is one
+The macro contains the cells below. Each leaf cell is an xschem schematic that is also drawn
+and extracted, and the six leaf cells abut into elvs_core. The conversion control is one
 SystemVerilog block.
 
 .. list-table::
@@ -48,6 +48,8 @@ SystemVerilog block.
      - bottom-plate switches of the array and the trim switches
    * - elvs_sacmp
      - PMOS-input StrongARM comparator with an SR latch
+   * - elvs_core
+     - the six leaf cells abutted, with no wire between them
    * - elvs_ctrl
      - conversion control with the coarse counter, the SAR register and the correction,
        synthesised to sg13g2_stdcell
@@ -435,8 +437,8 @@ the planned inputs less than 4 apart, or a move of more than 12 LSB) counts with
 step error of its eight codes, because it leaves the tester untrimmed. The DAC weights come
 from AC analyses at the operating point, and at tt without mismatch they read the step at trim
 code 3 about 0.024 LSB below the extracted array's own transient step (0.949 against 0.973
-LSB, both in the record elvs_dac_array, section 5), so the trim row's figure errs on the side of a larger step error. The curve below is the
-result at tt in mismatch sample 1.
+LSB, both in the record elvs_dac_array, section 5). The curve below is the result at tt in
+mismatch sample 1.
 
 .. figure:: plots/trim_step.png
    :width: 640

@@ -93,9 +93,9 @@ missed at fast_hot (0.990 LSB), and the power stretch row is met.
 The trim row's boundary step is taken from the DAC weights of the block-parameter deck, which
 are AC analyses at the operating point. At tt without mismatch they read the step at trim code
 3 about 0.024 LSB below the extracted cells' own transient step (`doc/elvs_dac_array.rst`,
-section 5), so that row errs on the side of a larger error. The DAC step testbench compares
-the transistors' step at every major carry of the SAR code with the superposed bit weights of
-the same run, and they agree within 0.0013 LSB at every corner.
+section 5). The DAC step testbench compares the transistors' step at every major carry of the
+SAR code with the superposed bit weights of the same run, and they agree within 0.0013 LSB at
+every corner.
 
 elvs_ctrl goes through the kit's stock OpenROAD flow (`flow/elvs_ctrl.tcl`, the flow bench of
 the same run). It routes with no violation into 574 cells and 9075.6 um2 of sg13g2_stdcell at
