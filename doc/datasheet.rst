@@ -253,21 +253,25 @@ line through the first and the last static code.
 ~~~~~~~~~~~
 
 The table is written by doc/rows.tcl from the reports of the sign-off runs. Its source column
-says whether a figure comes from the real-number model, from schematics or from the extracted
-layout. In every column bench the six leaf cells are their extracted layouts, joined by the
-netlist of elvs_core, whose LVS on the abutted layout holds the links between them. The
-feed-throughs are extracted with the cells that they cross.
-ngspice devices are silent in transient, so the noise rows are estimates and not simulated
-noise. Stretch rows are printed and gate nothing.
+gives the netlist label that signoff writes beside each figure, then what the bench simulates.
+"configured" is each cell as the configuration gives it, which for all six leaf cells is the
+extracted layout. In every column bench the six leaf cells are their extracted layouts, joined
+by the netlist of elvs_core, whose LVS on the abutted layout holds the links between them. The
+feed-throughs are extracted with the cells that they cross. signoff labels the StrongARM and
+inverter comparator benches "schematic", because they also simulate kit buffers from the kit's
+SPICE netlists; the comparator in each of them is its extracted layout. ngspice devices are
+silent in transient, so the noise rows are estimates and not simulated noise. Stretch rows are
+printed and gate nothing.
 
 .. include:: rows.rst
 
 Every row of the table was met in that run. Its SIGNOFF OPEN comes from one planted fault
 listed in section 8. The planted half-bridge fault of the array is caught by the row
-dac_boundary_step, a transient of a few seconds a corner, in place of the ten-sample trim row. The Cs fault planted in the schematic of elvs_sample alone no longer moves
-the noise row, because the column simulates the drawn cell. LVS of the array configuration
-catches the same patch, and the Cs fault drawn into the layout and the schematic together is
-caught by the noise row.
+dac_boundary_step, a transient of a few seconds a corner, in place of the ten-sample trim row.
+The Cs fault planted in the schematic of elvs_sample alone no longer moves the noise row,
+because the column simulates the drawn cell. LVS of the array configuration catches the same
+patch, and the Cs fault drawn into the layout and the schematic together is caught by the
+noise row.
 
 4.4 Curves
 ~~~~~~~~~~
@@ -277,9 +281,9 @@ caught by the noise row.
 
    Transfer curve against the ideal line. Real-number model at tt in mismatch sample 1 with
    noise off, trim code 3 as picked by the procedure, every input of the transition-level
-   measurement from 0.19 to 1.01 V (model bench of ``signoff run signoff/elvsarcolumn.toml`` in the clean-clone CI
-   run of section 4.3, block parameters from the extracted DAC and sampling cells and the
-   schematics of the other cells).
+   measurement from 0.19 to 1.01 V (model bench of ``signoff run signoff/elvsarcolumn.toml``
+   in the clean-clone CI run of section 4.3, block parameters from the six extracted leaf
+   cells).
 
 .. figure:: plots/linearity.png
    :width: 640
@@ -447,7 +451,7 @@ mismatch sample 1.
    in the clean-clone CI run of section 4.3, tt, mismatch sample 1, DAC weights from block
    simulations of the extracted array, switches and sampling cell, trim code picked from model
    codes). The shaded band is the trim limit of 0.5 LSB about 1 LSB. The procedure picked
-   code 3, whose step is 0.935 LSB.
+   code 3, whose step is 0.981 LSB.
 
 6 Layout
 --------

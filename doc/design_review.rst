@@ -289,3 +289,9 @@ Each is covered by the test or run in the last column.
        cells at every corner, each beside the step of the superposed bit weights of the same run
      - the dac_step testbench at every corner (record elvs_dac_array, section 5) and the row
        dac_boundary_step, which catches the planted half-bridge fault
+   * - M7
+     - Datasheet results predated three drawn cells and called the trim row's step an upper
+       bound for the column's.
+     - misleads users
+     - figures from a CI run of the drawn cells; claim dropped
+     - doc/rows.tcl, from that run's reports

@@ -60,35 +60,35 @@ were schematics. Rows that are not met, and parts not yet built, are listed in
 `signoff/pending`. Noise is an estimate from .noise of the StrongARM plus the sampling kT/C of
 the simulated capacitances, because ngspice devices are silent in transient.
 
-The figures in the table come from `.ci/run` on a clean clone of commit f468624 with an empty
-HOME (`signoff run signoff/elvsarcolumn.toml`, every row met). elvs_dac_array, elvs_dac_switch
-and elvs_sample are their extracted layouts in every bench. elvs_sscmp, elvs_mux and elvs_sacmp
-are schematics with estimated wire loads, so signoff labels the rows as met on the schematic.
-The wires between the drawn cells are neither drawn nor estimated yet, because the column joins
-the three extracted cells by node name, so the extracted figures lack the capacitance of those
-links. The model rows run the real-number model with block parameters that the same bench
-simulated at the same corner and sample, and DNL and missing codes come from the transition
-levels of the noise-free model over 10 samples at every corner. The noise stretch row is
-missed at fast_hot (0.990 LSB), and the power stretch row is met.
+The figures in the table come from `.ci/run` on a clean clone of commit abee071 with an empty
+HOME (`signoff run signoff/elvsarcolumn.toml`, every row met). In every bench of the column the
+six leaf cells are their extracted layouts, joined by the netlist of elvs_core, whose LVS on
+the abutted layout holds the links between them. signoff labels the StrongARM noise and the
+two auto-zero rows as simulated on the schematic, because their benches also simulate kit
+buffers from the kit's SPICE netlists; the comparator in each of those benches is its
+extracted layout. The model rows run the real-number model with block parameters that the
+same bench simulated at the same corner and sample, and DNL and missing codes come from the
+transition levels of the noise-free model over 10 samples at every corner. The noise stretch
+row is missed at fast_hot (0.998 LSB), and the power stretch row is met.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.932 | 1.025 | 0.848 |
-| code change with the ramp 40 mV high or low (LSB) | 1 | 1 | 0 | 1 |
+| static error, 12 inputs, endpoint fit (LSB) | 2 at tt, 4 | 0.618 | 1.170 | 0.618 |
+| code change with the ramp 40 mV high or low (LSB) | 1 | 1 | 1 | 0 |
 | code change after a reset asserted mid-frame (LSB) | no row | 0 | 0 | 0 |
-| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 0.936 | 0.484 | 3.383 |
+| vdda power at 100 kS/s (uW) | 10 at tt (5 stretch) | 1.389 | 0.844 | 3.981 |
 | model against transistors, 12 static codes (LSB) | 2 | 1 | 1 | 1 |
-| input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.753 | 0.548 | 0.990 |
-| StrongARM input noise (uV rms) | 400 | 136.9 | 98.1 | 180.8 |
+| input-referred noise (LSB rms) | 1.5 (0.8 stretch) | 0.742 | 0.556 | 0.998 |
+| StrongARM input noise (uV rms) | 400 | 133.9 | 99.3 | 181.3 |
 | auto-zero settling from either rail (mV) | 2 | 0 | 0 | 0 |
-| auto-zero loop phase margin (deg) | 60 min | 91.8 | 96.5 | 91.3 |
-| DNL after trim, model, worst of 10 samples (LSB) | 0.9 | 0.328 | 0.313 | 0.359 |
+| auto-zero loop phase margin (deg) | 60 min | 91.6 | 95.0 | 91.2 |
+| DNL after trim, model, worst of 10 samples (LSB) | 0.9 | 0.328 | 0.281 | 0.359 |
 | missing codes, model, 10 samples | 0 | 0 | 0 | 0 |
-| boundary step error at the picked trim code, 10 samples (LSB) | 0.5 at tt | 0.0999 | | |
-| boundary step error at trim code 3, extracted DAC cells (LSB, project row) | 0.5 | 0.027 | 0.016 | 0.040 |
+| boundary step error at the picked trim code, 10 samples (LSB) | 0.5 at tt | 0.0713 | | |
+| boundary step error at trim code 3, extracted DAC, switch and sampling cells (LSB, project row) | 0.5 | 0.015 | 0.009 | 0.044 |
 | failures of the logic bench around the model (RTL, Icarus) | 0 | 0 | | |
 | outputs unknown after reset (RTL, Icarus) | 0 | 0 | | |
-| drawn array with drawn switches and sampling cell: boundary step error at the best trim code, 10 samples (LSB) | 0.5 at tt | 0.0875 | | |
+| drawn array with drawn switches and sampling cell: boundary step error at the best trim code, 10 samples (LSB) | 0.5 at tt | 0.0629 | | |
 
 The trim row's boundary step is taken from the DAC weights of the block-parameter deck, which
 are AC analyses at the operating point. At tt without mismatch they read the step at trim code
@@ -101,7 +101,7 @@ elvs_ctrl goes through the kit's stock OpenROAD flow (`flow/elvs_ctrl.tcl`, the 
 the same run). It routes with no violation into 574 cells and 9075.6 um2 of sg13g2_stdcell at
 30 % utilisation. With a 5 % derate the worst setup slack is 4.545 ns at the slow Liberty
 corner and the worst hold slack 0.086 ns at the fast one. Its power at 3.2 MHz is 22.0 uW at
-the slow corner and 33.7 uW at the fast one, so the logic takes more than the 0.48 to 3.38 uW of
+the slow corner and 33.7 uW at the fast one, so the logic takes more than the 0.84 to 3.98 uW of
 the analog column.
 
 The fault check of that run caught the planted half-bridge fault of the array (row
@@ -119,14 +119,14 @@ and 3.382 uW (`signoff sim signoff/elvsarcolumn.toml column --schematic`, with a
 setting without the step limit of section 7 converts wrongly at slow_cold on today's netlist
 (`doc/column_bench.rst`), so the schematic figures above are kept only as a record.
 
-The twelve static inputs convert at tt to the codes below (CI run above, extracted). The ideal
-code is (vin - 0.2 V) / 390.625 uV, and the offset frame read 447 at every corner against an
-ideal 448. The model row is the real-number model with noise off in the same column bench.
+The twelve static inputs convert at tt to the codes below (CI run of abee071 above, six cells
+extracted). The ideal code is (vin - 0.2 V) / 390.625 uV, and the offset frame read 446 at every
+corner against an ideal 448. The model row is the real-number model with noise off in the same column bench.
 
 | vin (V) | 0.205 | 0.298 | 0.365 | 0.431 | 0.487 | 0.553 | 0.627 | 0.685 | 0.747 | 0.833 | 0.901 | 0.995 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 12 | 251 | 423 | 592 | 735 | 904 | 1094 | 1243 | 1402 | 1622 | 1796 | 2038 |
-| model | 13 | 251 | 423 | 592 | 736 | 905 | 1095 | 1243 | 1402 | 1623 | 1797 | 2038 |
+| code | 12 | 250 | 422 | 591 | 734 | 904 | 1093 | 1242 | 1400 | 1621 | 1795 | 2036 |
+| model | 13 | 251 | 423 | 592 | 735 | 904 | 1094 | 1242 | 1401 | 1622 | 1796 | 2037 |
 | ideal | 12.8 | 250.9 | 422.4 | 591.4 | 734.7 | 903.7 | 1093.1 | 1241.6 | 1400.3 | 1620.5 | 1794.6 | 2035.2 |
 
 The block records are listed below. Their testbenches are run by hand with `make sim
@@ -242,26 +242,27 @@ samples at every corner, and the column at tt over three seeds).
 
 ## 7 Run time
 
-`.ci/run` took 10,186 core-seconds (10,113 s user and 73 s system under `/usr/bin/time`) and
-23 min 24 s of wall time on 8 cores, on a clean clone of commit f468624 with an empty HOME and a
-read-only copy of the shared folder beside it. The budget is 12,000 core-seconds and 30 minutes.
-`signoff run signoff/elvsarcolumn.toml` spent 1,287 s of wall time on its spec check and 86 s on
-its four planted faults. An earlier clean-clone run of commit 809d32f, whose benches differ only
-in the coarse comparator's model, took 8,619 core-seconds and 20 min 6 s, so the machine's
-speed alone moves the figure by about 18 %. The CPU record (`doc/cpu.rst`) splits the run by
-bench and corner, and gives the parts before the cuts, when the run of commit d0835d8 took
-about 19,000 core-seconds and 56 minutes.
+`.ci/run` took 14,258 core-seconds (14,160 s user and 97 s system under `/usr/bin/time`) and
+37 min 22 s of wall time on 8 cores, on a clean clone of commit abee071 with an empty HOME and a
+read-only copy of the shared folder beside it. The budget is 12,000 core-seconds and 30 minutes,
+so the run misses both, and the miss is listed in `signoff/pending`; on a machine of 2 cores
+those core-seconds alone are about 119 of the 120 minutes that CI allows.
+`signoff run signoff/elvsarcolumn.toml` spent 1,753 s of wall time on its spec check and 116 s
+on its four planted faults. The clean-clone run of commit f468624, in which elvs_sscmp,
+elvs_sacmp and elvs_mux were still schematics, took 10,186 core-seconds and 23 min 24 s. The
+CPU record (`doc/cpu.rst`) splits the run by bench and corner, and gives the parts before the
+cuts, when the run of commit d0835d8 took about 19,000 core-seconds and 56 minutes.
 
 The column runs with a largest step of 50 ns and clock edges of 100 ps, and a behavioural source
 on an isolated capacitor holds the step near 1 ns while the StrongARM evaluates, because a
 longer step across the onset of its regeneration flips its hold latch at slow_cold
 (`doc/column_bench.rst`). Every code and offset-frame code is unchanged against the deck with a
 1 ns step, and every frame's vdda charge lies within 0.08 % of it, at every corner. Its three
-corners took 6,387 core-seconds in the run of f468624 and 5,308 in the run of 809d32f, against
-10,736 before and a share of 6,000. One frame takes 56 s of CPU at tt (frame_cpu_s, the largest
-of the runs, `signoff sim signoff/elvsarcolumn.toml column --corner tt` on commit 6b20ca3 with
-its six simulations at once), 62.9 to 66.8 s at the three corners in the run of 809d32f and
-75.6 to 81.9 s in the run of f468624, where about 20 processes shared the 8 cores. The frame
-time and the column's share stay listed in `signoff/pending`. The block-parameter deck takes 21
-to 34 s a run against about 190 s before, and the longest run of the model in Icarus 8 s
-against 18 s.
+corners took 9,710 core-seconds in the run of abee071, against 6,387 in the run of f468624,
+10,736 before the cuts and a share of 6,000. One frame took 114.2 to 123.9 s of CPU at the
+three corners in the run of abee071 (frame_cpu_s, the largest of each corner's runs), against
+75.6 to 81.9 s in the run of f468624 and 56 s at tt in a run of the column bench alone on
+commit 6b20ca3 (`signoff sim signoff/elvsarcolumn.toml column --corner tt`, its six
+simulations at once). The frame time and the column's share stay listed in `signoff/pending`.
+The block-parameter deck takes 21 to 34 s a run against about 190 s before, and the longest
+run of the model in Icarus 8 s against 18 s.
