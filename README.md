@@ -121,7 +121,8 @@ setting without the step limit of section 7 converts wrongly at slow_cold on tod
 
 The twelve static inputs convert at tt to the codes below (CI run of abee071 above, six cells
 extracted). The ideal code is (vin - 0.2 V) / 390.625 uV, and the offset frame read 446 at every
-corner against an ideal 448. The model row is the real-number model with noise off in the same column bench.
+corner against an ideal 448. The model row is the real-number model with noise off in the same
+column bench.
 
 | vin (V) | 0.205 | 0.298 | 0.365 | 0.431 | 0.487 | 0.553 | 0.627 | 0.685 | 0.747 | 0.833 | 0.901 | 0.995 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
