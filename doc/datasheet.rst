@@ -258,10 +258,11 @@ gives the netlist label that signoff writes beside each figure, then what the be
 extracted layout. In every column bench the six leaf cells are their extracted layouts, joined
 by the netlist of elvs_core, whose LVS on the abutted layout holds the links between them. The
 feed-throughs are extracted with the cells that they cross. signoff labels the StrongARM and
-inverter comparator benches "schematic", because they also simulate kit buffers from the kit's
-SPICE netlists; the comparator in each of them is its extracted layout. ngspice devices are
-silent in transient, so the noise rows are estimates and not simulated noise. Stretch rows are
-printed and gate nothing.
+inverter comparator benches "schematic". Into those two benches signoff itself brings kit
+buffers, which its notes give as simulated from the SPICE netlist with no layout extracted, and
+the comparator in each of them is its extracted layout. ngspice devices are silent in
+transient, so the noise rows are estimates and not simulated noise. Stretch rows are printed
+and gate nothing.
 
 .. include:: rows.rst
 

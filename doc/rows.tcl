@@ -22,9 +22,9 @@ array set option [script::options [list \
 set configurations {elvsarcolumn elvs_dac_array}
 
 # What each bench simulates, under the netlist label that signoff writes
-# beside its figures (values.csv). signoff labels a bench "schematic" when it
-# also simulates kit cells from their SPICE netlists, as the comparator
-# benches do with their kit buffers, although the comparator is extracted.
+# beside its figures (values.csv). The comparator benches are labelled
+# "schematic": signoff brings their kit buffers from the SPICE netlist with
+# no layout extracted, and the comparator itself is extracted.
 set sources {
     column   {configured "six cells extracted, joined by elvs_core"}
     noise    {configured "DAC, sampling cell, mux and StrongARM extracted"}

@@ -64,9 +64,9 @@ The figures in the table come from `.ci/run` on a clean clone of commit abee071 
 HOME (`signoff run signoff/elvsarcolumn.toml`, every row met). In every bench of the column the
 six leaf cells are their extracted layouts, joined by the netlist of elvs_core, whose LVS on
 the abutted layout holds the links between them. signoff labels the StrongARM noise and the
-two auto-zero rows as simulated on the schematic, because their benches also simulate kit
-buffers from the kit's SPICE netlists; the comparator in each of those benches is its
-extracted layout. The model rows run the real-number model with block parameters that the
+two auto-zero rows as simulated on the schematic. Into those benches signoff itself brings kit
+buffers, which its notes give as simulated from the SPICE netlist with no layout extracted, and
+the comparator in each of them is its extracted layout. The model rows run the real-number model with block parameters that the
 same bench simulated at the same corner and sample, and DNL and missing codes come from the
 transition levels of the noise-free model over 10 samples at every corner. The noise stretch
 row is missed at fast_hot (0.998 LSB), and the power stretch row is met.
